@@ -1,0 +1,109 @@
+"""Trim search of the DAC mirror ratio at one corner and mismatch sample.
+
+Runs ngspice once on the cell as signoff configures it, steps the five trim
+inputs through all 32 codes with the output held at vcm, and prints the
+ratio error before and after trim.
+"""
+
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from vibsig import ratio  # noqa: E402
+
+DECK = """dac mirror ratio over the trim codes
+.include {header}
+.include {netlist}
+
+vdd vdd 0 {{vdd}}
+vpd pd 0 0
+
+* reference and bias as the outside world and vibsig_bias deliver them
+iref iref 0 2u
+rref iref 0 100meg
+ibias vdd ibias 1u
+ribias vdd ibias 100meg
+
+* bit high, output held at vcm by the first integrator
+vbit bit 0 {{vdd}}
+vbitb bitb 0 0
+vout out 0 {{0.375*vdd}}
+vsense iout out 0
+
+vt0 t0 0 0
+vt1 t1 0 0
+vt2 t2 0 0
+vt3 t3 0 0
+vt4 t4 0 0
+xdut vdd 0 pd iref ibias bit bitb t0 t1 t2 t3 t4 iout vibsig_dac
+
+* every code starts its operating point afresh, so the nets of the mirror and its loops get a start
+.nodeset v(xdut.nx)={{vdd-0.8}} v(xdut.ny)={{vdd-0.55}} v(xdut.na)={{vdd-0.28}} v(xdut.nb)={{vdd-0.28}}
+.nodeset v(xdut.nw)={{vdd-0.53}} v(xdut.ns)={{0.375*vdd+0.02}} v(xdut.nd)={{0.375*vdd}}
+
+.control
+set numdgt=12
+shell rm -f dac_trim.txt
+{steps}
+.endc
+.end
+"""
+
+
+def code_steps(supply):
+    lines = []
+    for code in range(ratio.CODES):
+        for bit in range(5):
+            level = supply if (code >> bit) & 1 else 0.0
+            lines.append(f"alter vt{bit} dc = {level}")
+        lines.append("op")
+        lines.append("print i(vsense) >> dac_trim.txt")
+    return "\n".join(lines)
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    supply = float(os.environ["SIGNOFF_VDD"])
+    deck = DECK.format(
+        header=os.environ["SIGNOFF_HEADER"],
+        netlist=os.environ["SIGNOFF_NETLIST"],
+        steps=code_steps(supply),
+    )
+    (folder / "dac_trim.sp").write_text(deck)
+
+    # a bare run needs the kit's ngspice start-up file for its compiled models
+    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    shutil.copy(kit, folder / ".spiceinit")
+    env = dict(os.environ, PDK="ihp-sg13g2")
+    result = subprocess.run(
+        ["ngspice", "-b", "dac_trim.sp"],
+        cwd=folder, env=env, capture_output=True, text=True,
+    )
+    (folder / "dac_trim.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        print(f"dac_trim: ngspice exited with {result.returncode}, see {folder / 'dac_trim.log'}", file=sys.stderr)
+        return 1
+
+    try:
+        currents = ratio.read_currents(folder / "dac_trim.txt")
+        figures = ratio.summary(ratio.ratios(currents))
+    except (OSError, ValueError) as error:
+        print(f"dac_trim: {error}", file=sys.stderr)
+        return 1
+
+    for code, value in enumerate(currents / ratio.REFERENCE_A):
+        print(f"dac_trim: code {code:2d} ratio {value:.6f}", file=sys.stderr)
+    print(f"untrimmed_error_pct = {figures['untrimmed_error_pct']:.4f}")
+    print(f"trimmed_error_pct = {figures['trimmed_error_pct']:.4f}")
+    print(f"code = {figures['code']}")
+    for name in ("ratio_code0", "ratio_code16", "ratio_code31"):
+        print(f"{name} = {figures[name]:.6f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

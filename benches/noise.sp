@@ -1,0 +1,50 @@
+vibsig input-referred current noise with the DAC on
+vdd vdd 0 {vdd}
+
+* blocks of the signal path, the second integrator held in reset as the first one's load
+xbias vdd 0 pd vcm ib_dac ib_int1 ib_int2 vibsig_bias
+xdac vdd 0 pd iref ib_dac bit bitb t0 t1 t2 t3 t4 iout vibsig_dac
+xint1 vdd 0 pd rst1 ib_int1 vcm iin x1 vibsig_int1
+xint2 vdd 0 pd rst2 ib_int2 vcm x1 fb x2 vibsig_int2
+xwiin iin 0 cparasitic c=25f
+xwx1 x1 0 cparasitic c=15f
+
+* the DAC's current reaches iin through a probe that sets the sensor's DC value
+vprobe iout iin 0
+
+* sensor and reference
+isens iin 0 dc 2u ac 1
+csens iin 0 10p
+rsens iin 0 1g
+iref iref 0 2u
+rref iref 0 100meg
+
+* 10 GOhm across C1 gives the integrator a DC point, with its corner at 1 Hz below the band
+rdc iin x1 10g
+
+* static controls through 1 kOhm: on, bit high, code 16
+vhigh high 0 {vdd}
+rpd 0 pd 1k
+rbit high bit 1k
+rbitb 0 bitb 1k
+rfb 0 fb 1k
+rt4 high t4 1k
+rt3 0 t3 1k
+rt2 0 t2 1k
+rt1 0 t1 1k
+rt0 0 t0 1k
+vrst1 rst1 0 {vdd}
+rrst2 high rst2 1k
+
+.option sparse
+
+.control
+op
+let idac = i(vprobe)
+alter isens dc = idac
+alter vrst1 dc = 0
+noise v(x1) isens dec 50 5 10k
+setplot noise1
+wrdata noise.txt inoise_spectrum
+.endc
+.end

@@ -1,0 +1,1 @@
+"""VIBSIG second-order continuous-time delta-sigma modulator: models and measurements."""

@@ -1,0 +1,89 @@
+"""Wake-up time from power-down release, from a whole-circuit transient.
+
+The deck writes `wrdata wakeup.txt v(pd) ibias v(x1) v(x2)` with
+`wr_singlescale` and `wr_vecnames`, where ibias is a bias output's device
+current.  The final window at the end of the run gives the bias's final value
+and the steady-state range of each integrator output at this input level.
+"""
+
+import argparse
+import os
+import sys
+
+import numpy as np
+
+from vibsig.bitstream import read_table
+
+BIAS_TOLERANCE = 0.01
+RANGE_PAD = 0.05
+
+
+def release_time(time, pd, vdd):
+    below = np.nonzero((pd[:-1] >= vdd / 2) & (pd[1:] < vdd / 2))[0]
+    if below.size == 0:
+        raise ValueError("pd never falls through mid-rail")
+    k = below[0]
+    return float(time[k] + (pd[k] - vdd / 2) / (pd[k] - pd[k + 1]) * (time[k + 1] - time[k]))
+
+
+def last_exit(time, outside, after):
+    """Time at which a signal last leaves its band after `after`, or `after` if it never does."""
+    late = (time >= after) & outside
+    if not np.any(late):
+        return after
+    k = np.nonzero(late)[0][-1]
+    return float(time[min(k + 1, len(time) - 1)])
+
+
+def settle_times(table, vdd, window):
+    """Release time and the last exit of the bias, x1 and x2 from their final bands.
+
+    The bands come from the last half of the final window, and every
+    signal must stay inside its band over the whole window, or the run is
+    taken as not settled.
+    """
+    time = table["time"]
+    release = release_time(time, table["pd"], vdd)
+    final_start = time[-1] - window
+    if final_start <= release:
+        raise ValueError("the final window starts before the release")
+    final = time >= final_start + window / 2
+
+    bias = table["ibias"]
+    bias_final = bias[final].mean()
+    if bias_final == 0:
+        raise ValueError("the bias current is zero at the end of the run")
+    times = {"bias": last_exit(time, np.abs(bias - bias_final) > BIAS_TOLERANCE * abs(bias_final), release)}
+    for name in ("x1", "x2"):
+        wave = table[name]
+        low, high = wave[final].min(), wave[final].max()
+        pad = RANGE_PAD * (high - low)
+        times[name] = last_exit(time, (wave < low - pad) | (wave > high + pad), release)
+    if max(times.values()) > final_start:
+        raise ValueError("the circuit has not settled before the final window")
+    return release, times
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--file", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "wakeup.txt"))
+    parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
+    parser.add_argument("--window", type=float, default=30e-6, help="final window, s")
+    args = parser.parse_args(argv)
+    if args.vdd is None:
+        print("wakeup: the supply must be given", file=sys.stderr)
+        return 1
+    try:
+        table = read_table(args.file, ["pd", "ibias", "x1", "x2"])
+        release, times = settle_times(table, args.vdd, args.window)
+    except (OSError, ValueError) as error:
+        print(f"wakeup: {error}", file=sys.stderr)
+        return 1
+    for name, value in times.items():
+        print(f"t_{name}_us = {(value - release) * 1e6:.4g}")
+    print(f"t_wake_us = {(max(times.values()) - release) * 1e6:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
