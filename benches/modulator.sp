@@ -28,9 +28,16 @@ rt0 0 t0 1k
 cbs bs 0 50f
 xdut vdd 0 iin iref clk pd t0 t1 t2 t3 t4 bs ready vibsig
 
-.option method=gear reltol=1e-3 chgtol=1e-16
+* the comparator's sr latch is symmetric, so without an initial condition the dc point can leave it
+* balanced at mid-rail, where noise would settle it on silicon
+.ic v(xdut.q)=0 v(xdut.qb)={vdd}
+
+* the macro starts in power-down, where the off mirror needs a shunt to find its dc point.
+* a charge tolerance of 10 fC keeps the time step off the digital nodes, and with the default
+* gmin the kit's pnpMPA under the dac's cascodes stops the run at a clock edge
+.option method=gear reltol=1e-3 chgtol=1e-14 rshunt=1e12 gmin=1e-11
 .save v(bs) v(xdut.x1) v(xdut.x2) i(vdd)
-.tran 50n 287u
+.tran 50n 317u
 
 .control
 run

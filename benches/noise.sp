@@ -19,8 +19,10 @@ rsens iin 0 1g
 iref iref 0 2u
 rref iref 0 100meg
 
-* 10 GOhm across C1 gives the integrator a DC point, with its corner at 1 Hz below the band
-rdc iin x1 10g
+* 100 MOhm across C1 gives the integrator a DC point. The sensor and the DAC inject at the same
+* node, so the feedback impedance drops out of the input-referred figure, and the resistor's own
+* 13 fA/rtHz adds nothing visible
+rdc iin x1 100meg
 
 * static controls through 1 kOhm: on, bit high, code 16
 vhigh high 0 {vdd}
@@ -37,14 +39,19 @@ vrst1 rst1 0 {vdd}
 rrst2 high rst2 1k
 
 .option sparse
+.nodeset v(xdac.nx)={vdd-0.65} v(xdac.ny)={vdd-0.55} v(xdac.na)={vdd-0.24} v(xdac.nb)={vdd-0.24}
+.nodeset v(xdac.nw)={vdd-0.52}
 
 .control
 op
 let idac = i(vprobe)
 alter isens dc = idac
 alter vrst1 dc = 0
+op
+let x1_offset_mv = (v(x1) - v(iin)) * 1e3
+echo "x1_offset_mv = $&x1_offset_mv"
 noise v(x1) isens dec 50 5 10k
-setplot noise1
+setplot previous
 wrdata noise.txt inoise_spectrum
 .endc
 .end

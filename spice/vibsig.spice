@@ -5,13 +5,16 @@
 * analog blocks
 xbias vdd vss pd vcm ib_dac ib_int1 ib_int2 vibsig_bias
 xdac vdd vss pd iref ib_dac bit bitb t0 t1 t2 t3 t4 iin vibsig_dac
-xint1 vdd vss pd rst ib_int1 vcm iin x1 vibsig_int1
-xint2 vdd vss pd rst ib_int2 vcm x1 fb x2 vibsig_int2
+xint1 vdd vss pd pd ib_int1 vcm iin x1 vibsig_int1
+xint2 vdd vss pd pd ib_int2 vcm x1 fb x2 vibsig_int2
 xcomp vdd vss gclk vcm x2 q qb vibsig_comp
 
 * clock stopped at the input in power-down
+* an and gate, because the latch-based clock gate keeps its clock stage toggling in power-down
+* (91 nA at ff, 1.32 V, 85 C). A pd edge while clk is high only shortens one comparator
+* cycle, and the retime flop is held in reset then.
 xpdn pdb pd vdd vss sg13g2_inv_1
-xgate gclk clk pdb vdd vss sg13g2_lgcp_1
+xgate gclk clk pdb vdd vss sg13g2_and2_1
 
 * retime on the falling edge, reset by pd
 xclkn gclkb gclk vdd vss sg13g2_inv_1
@@ -23,8 +26,7 @@ xbitb bitb bitq vdd vss sg13g2_inv_1
 xfb fb bitq pd vdd vss sg13g2_nor2_1
 xbs bs bitq vdd vss sg13g2_buf_1
 
-* pd drives the integrator reset and ready directly until the control logic is placed
-xrst rst pdb vdd vss sg13g2_inv_1
+* until the control logic is placed, pd resets the integrators directly and ready is its inverse
 xready ready pd vdd vss sg13g2_inv_1
 
 * estimated wire loads

@@ -1,0 +1,158 @@
+Design failures
+===============
+
+Each failure met while the blocks and benches were built, with its cause and
+its fix. Where a figure is still unmet, the note says so and the item stands in
+``signoff/pending``.
+
+Loop
+----
+
+Second DAC driven from the supply
+  With ``Rd`` switched between ``vss`` and ``vdd``, the ideal-element loop gave
+  75.7 dB SQNR in the worst passive crossing after every centring that was
+  tried, against the 80 dB bar, and x2 left the rails at best case, 1.08 V and
+  85 C. The cause is that R2 is rhigh while ``Rd`` is rppd, so the second DAC's
+  share of k2 and k0 moved with rhigh/rppd by up to 35 %. Fixed by switching
+  ``Rd`` to a level set by an rhigh replica of R2.
+
+x1 pulled low by the second DAC's mean current
+  Driving ``Rd`` from ``vcm`` to the replica level put the second DAC's mean
+  current through R2, which moved x1 down by up to 0.16 V at 12.5 % of full
+  scale and brought it within 0.14 V of the rail. Fixed with an rhigh resistor
+  from OTA2's virtual ground to ``vss`` that draws half of that current.
+
+Top level
+---------
+
+Retime flop wired with clock and data swapped
+  The kit's ``sg13g2_dfrbpq_1`` has the pin order Q, CLK, D, RESET_B, and the
+  first netlist gave it the comparator output as its clock. The bitstream stayed
+  at 0. Fixed in the netlist.
+
+Comparator latch balanced at mid-rail in power-down
+  The NAND SR latch is symmetric, and the transient's initial DC point left q and
+  qb both at 0.49 V, where the latch draws 8.4 uA at ff. Silicon settles it from
+  noise. The top-level benches now give q and qb an initial condition.
+
+Latch-based clock gate in power-down
+  The kit's ``sg13g2_lgcp_1`` keeps its clock input stage toggling with the gate
+  closed and drew 91 nA at ff, 1.32 V and 85 C, which put the macro at 203.5 nA
+  against 200 nA. Replaced by an AND gate, whose clock-side stage is held off by
+  the low enable. The macro then draws 109.5 nA.
+
+Parasitic PNP stopping the transient
+  With the default ``gmin`` the kit's pnpMPA under the DAC's cascodes stopped
+  the whole-circuit transient at a clock edge with "timestep too small". A
+  ``gmin`` of 1e-11 S lets it run. A charge tolerance of 10 fC keeps the time
+  step off the digital nodes.
+
+DAC
+---
+
+Output resistance of 0.40 GOhm at ss, 85 C and 1.08 V
+  P2's drain-to-well junction was forward biased by Vsg2 - Vds2 when P0's Vds
+  was 0.35 V hot. Fixed by a larger reference resistor (Vds 0.27 V hot) and
+  2 um steering switches.
+
+Boost amplifier's input pair out of saturation at ss and 85 C
+  Its drain-source voltage was 0.10 V. Fixed with wide PMOS loads and longer
+  input devices.
+
+Boost phase margin of 46 degrees at ff
+  The mirror pole of the larger loads lowered it. Fixed with a 1.4 pF Miller
+  capacitor and a 60 kOhm rhigh nulling resistor.
+
+Servo margin measured in an unstable opened loop
+  Opening the servo at the dump device's gate left its Miller capacitor in a
+  positive loop. The break was moved to the servo's input.
+
+Steering charge of 0.33 fC
+  With the buffer and inverter fed by a 2 ns ramp, the skew of their switching
+  thresholds set the charge. With the real flip-flop and driver chain it is
+  0.02 to 0.12 fC. The charge is set by driver skew, not by the DAC.
+
+Gate tunnelling in the trim stacks
+  The gate-to-drain current grows with the square of channel length, so stacks
+  of mirror-sized units leaked more than their own current and the 0.25 % leg
+  went negative at ff. Fixed with small stack units of the same aspect ratio.
+
+Noise of 3.7 pA/rtHz with P0 and P1 in triode
+  The boost amplifier's noise reached the output through P1's output
+  conductance. Fixed by moving P0 and P1 into saturation (unit 1/50 um). The DAC
+  still gives 1.08 pA/rtHz against the row's 0.9, from the thermal floor of P0
+  and P1 at 2 uA with at most 0.27 V of drain voltage hot.
+
+Operating points that did not converge
+  Trim codes, output levels and mismatch samples started from scratch failed to
+  converge at ff. Fixed with ``.nodeset`` on the DAC's inner nodes.
+
+Power-down current of 73 nA at ff and 85 C
+  The NMOS threshold there is about 0.13 V. Fixed with long NMOS mirrors behind
+  one source switch, and stacked reference switch and clamp.
+
+Integrators
+-----------
+
+OTA1 gain of 53 dB
+  A simple mirror load was too weak, because the NMOS intrinsic gain is 30 to 50
+  and R2 loads the output stage. Fixed with a self-biased cascode mirror.
+
+Input clamp leaking 8 nA at ff and 85 C
+  The clamp's source at ``vss`` leaked and moved x1 by 86 mV. Fixed by returning
+  the clamp to the inverse of ``pd``, so it is reverse biased in operation.
+
+Cascode collapse at ff
+  A wide output device left the cascode's drain at 0.20 V and the gain fell to
+  46 to 58 dB. Fixed by narrowing it to 8/2 um.
+
+Loop unstable with a small sensor capacitance
+  A nulling resistor of 50 to 70 kOhm gave 5 to 9 MHz but no margin below 1 pF
+  of sensor. Fixed with 1.2 pF and 30 kOhm.
+
+Strong reset switch
+  It put the 10 pF sensor on the output and left 47 degrees in reset at ff.
+  Fixed with a weak switch of 40 to 55 kOhm.
+
+Resistor lengths 10 % off
+  The kit subtracts its width offset inside the model, so the effective width
+  is 0.42 um for rhigh and 0.512 um for rppd at a drawn 0.5 um. The lengths are
+  computed from those widths.
+
+Offset of the replica level
+  A pair folding into an NMOS mirror put the level's feedback node 42 mV off
+  ``vcm``, because the NMOS Early voltage near 0.25 uA is about 1.4 V. Fixed with
+  a two-stage amplifier whose mirror runs at equal current density.
+
+Replica level loop margin of 54 degrees
+  The charge drawn by ``Rd`` at each edge also kicked the level's feedback node
+  by 105 mV. Fixed with a capacitor across the rppd resistor and a larger nulling
+  capacitor. An rppd nulling resistor cost up to 50 degrees at ff through its
+  distributed capacitance, so it is rhigh.
+
+Comparator and bias
+-------------------
+
+Beta multiplier that never started
+  A wiring slip left the wide device's drain on a floating net. Fixed.
+
+Bias power-down current of 75 nA at ff
+  The wide NMOS leaked through the pull-up of the PMOS gate line. A short cut
+  switch brought it to 3.8 nA. Long NMOS devices leak more than minimum-length
+  ones at ff and 85 C, so every device that blocks the supply is 0.13 um long.
+
+Start-up held on for 4 to 12 us
+  A weak discharge device left the kick on with a threefold current overshoot.
+  Making it a core unit fixed it.
+
+Supply sensitivity of 7.6 %
+  In weak inversion the NMOS loses about 6 % of its current per 100 mV of drain
+  voltage. Fixed by cascoding the wide device (1.4 % over 1.08 to 1.32 V).
+
+Comparator offset from kickback
+  A fast tail kicked x2 much harder than ``vcm``, which gave over 10 mV of
+  systematic offset. A smaller input pair and a long foot device fixed it.
+
+Comparator repeating its last decision at ff
+  With the latch input on the upper device of the NAND stack, the latch's load
+  depended on q. Moving it to the lower device fixed it.
