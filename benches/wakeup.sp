@@ -31,11 +31,12 @@ xdut vdd 0 iin iref clk pd t0 t1 t2 t3 t4 bs ready vibsig
 .ic v(xdut.q)=0 v(xdut.qb)={vdd}
 
 * the macro starts in power-down, where the off mirror needs a shunt to find its dc point.
-* a charge tolerance of 10 fC keeps the time step off the digital nodes, and with the default
-* gmin the kit's pnpMPA under the dac's cascodes stops the run at a clock edge
-.option method=gear reltol=1e-3 chgtol=1e-14 rshunt=1e12 gmin=1e-11
+* a charge tolerance of 10 fC, a truncation-error factor of 1 and the marks of clock_steps.inc
+* keep the step short while the comparator and the flip-flops switch (see that file)
+.include $ROOT/benches/clock_steps.inc
+.option method=gear reltol=1e-3 chgtol=1e-14 trtol=1 rshunt=1e12
 .save v(pd) v(xdut.x1) v(xdut.x2) @n.xdut.xbias.xpdac.nsg13_lv_pmos[ids]
-.tran 20n 72.2u
+.tran 20n 112.2u
 
 .control
 run

@@ -41,11 +41,31 @@ Latch-based clock gate in power-down
   against 200 nA. Replaced by an AND gate, whose clock-side stage is held off by
   the low enable. The macro then draws 109.5 nA.
 
-Parasitic PNP stopping the transient
-  With the default ``gmin`` the kit's pnpMPA under the DAC's cascodes stopped
-  the whole-circuit transient at a clock edge with "timestep too small". A
-  ``gmin`` of 1e-11 S lets it run. A charge tolerance of 10 fC keeps the time
-  step off the digital nodes.
+Whole-circuit transient stopping with "timestep too small"
+  The modulator and wake-up transients stopped at a clock edge, 20 to 150 us
+  in, at a different time for each set of options: trap or gear, sparse or
+  KLU, other tolerances, with or without the pnpMPA devices. A test build of
+  the kit's PSP103 source that prints any terminal voltage above 3 V or any
+  NaN showed the cause. The kit's MOS models have no voltage limiting, so a
+  Newton step taken across the comparator's regeneration or a flip-flop's
+  switching with a step of a nanosecond or more left the supply range by volts
+  (up to 1e19 V), some device returned NaN, and ngspice hands the compiled
+  models the last iterate, so every retry with a shorter step started from NaN.
+  A comparator-and-flip-flop deck with ideal sources stopped the same way; the
+  kit flip-flop alone did not. Fixed in the benches, not the circuit: a
+  truncation-error factor of 1 and time-step marks after each clock edge
+  (``benches/clock_steps.inc``), which start the step short where the
+  comparator regenerates and the flip-flops switch. Over 100 us the runs then
+  showed one excursion above 3 V, at the first decision after the release,
+  against 148 to 304 with the default factor. The earlier cure, a ``gmin`` of 1e-11 S, only
+  moved the failure, and it stopped the operating point at ff, so it is gone.
+  A bench at 256 counted cycles now takes about 250 s of CPU.
+
+Wake-up range taken from too short a stretch
+  The wake-up measurement takes each integrator output's steady-state range
+  from the last half of a final window. At 12.5 % of full scale the idle
+  pattern repeats over about 8 us, and a 15 us half left part of it out, so a
+  settled run read as unsettled. The window is now 40 us and the run 112.2 us.
 
 DAC
 ---

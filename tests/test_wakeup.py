@@ -46,7 +46,8 @@ def test_latest_output_sets_the_wake_up(tmp_path, x1_settle, x2_settle):
 
 
 def test_not_settled_fails(tmp_path):
-    write_run(tmp_path / "w.txt", 60e-6, 1e-6)
+    # x1 leaves 0.9 V at 52 us, inside the default 40 us final window that starts at 40 us
+    write_run(tmp_path / "w.txt", 50e-6, 1e-6)
     assert wakeup.main(["--file", str(tmp_path / "w.txt"), "--vdd", "1.2"]) == 1
 
 

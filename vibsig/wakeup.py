@@ -68,7 +68,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--file", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "wakeup.txt"))
     parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
-    parser.add_argument("--window", type=float, default=30e-6, help="final window, s")
+    # the band's half of the window must hold the whole idle pattern, which repeats over
+    # about 8 us at 12.5 % of full scale; 15 us missed parts of it
+    parser.add_argument("--window", type=float, default=40e-6, help="final window, s")
     args = parser.parse_args(argv)
     if args.vdd is None:
         print("wakeup: the supply must be given", file=sys.stderr)
