@@ -14,6 +14,7 @@ test: build
 	$(PYTHON) -m pytest -q tests
 
 signoff: build
+	@echo "open items (signoff/pending):"; cat signoff/pending
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 ci: test signoff

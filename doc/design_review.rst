@@ -46,7 +46,7 @@ Findings
      - serious
      - A servo of about 1 uA holds the dump node on ``iout``.
      - ``dac_steer`` at every corner, and with 10 mismatch samples as the
-       project's own row ``steer_charge`` (see S1).
+       project's own row ``dac_steer_charge`` (see S1).
    * - 4
      - Flip-flops clocked in power-down take 140 to 230 nA, and d_cosim
        draws no supply current.
@@ -110,7 +110,7 @@ Findings
      - serious
      - ``dac_steer`` runs with 10 fixed-seed mismatch samples at every
        corner, and its largest magnitude is held below 0.3 fC.
-     - The project's row ``steer_charge``. The model and the
+     - The project's row ``dac_steer_charge`` (largest 0.220 fC in the schematic run). The model and the
        whole-modulator mismatch run are not built yet.
    * - S2
      - Powered up with ``pd`` low, the control logic's flops start in
