@@ -9,17 +9,11 @@
 * where the macro switches, and nowhere else.
 *
 * The clock rises at k + 0.5 us and falls at k + 1 us.
-* Both edges: marks at 0.5, 1, 2, 3, 4, 5, 6, 8, 10, 12, 17, 20, 25, 30, 40 and 50 ns after.
+* Both edges, where the flip-flops switch: marks at 0.5, 1, 2 and 3 ns after the edge.
 vbk1 bk1 0 pulse(0 1 0.5005u 0.5n 1n 1n 0.5u)
 rbk1 bk1 0 1meg
-vbk2 bk2 0 pulse(0 1 0.504u 1n 2n 1n 0.5u)
-rbk2 bk2 0 1meg
-vbk3 bk3 0 pulse(0 1 0.510u 2n 3n 5n 0.5u)
-rbk3 bk3 0 1meg
-vbk4 bk4 0 pulse(0 1 0.525u 5n 10n 10n 0.5u)
-rbk4 bk4 0 1meg
-* Rising edge only, where the comparator regenerates 2 to 10 ns after the edge: a mark every
-* 0.5 ns from 2 to 9.5 ns.
+* Rising edge, where the comparator regenerates 3 ns (ff) to 27 ns (ss) after the edge:
+* a mark every 0.5 ns from 2 to 27.5 ns, then at 30, 40, 41 and 51 ns.
 vbd2 bd2 0 pulse(0 1 0.502u 0.5n 0.5n 0.5n 1u)
 rbd2 bd2 0 1meg
 vbd4 bd4 0 pulse(0 1 0.504u 0.5n 0.5n 0.5n 1u)
@@ -28,3 +22,23 @@ vbd6 bd6 0 pulse(0 1 0.506u 0.5n 0.5n 0.5n 1u)
 rbd6 bd6 0 1meg
 vbd8 bd8 0 pulse(0 1 0.508u 0.5n 0.5n 0.5n 1u)
 rbd8 bd8 0 1meg
+vbd10 bd10 0 pulse(0 1 0.510u 0.5n 0.5n 0.5n 1u)
+rbd10 bd10 0 1meg
+vbd12 bd12 0 pulse(0 1 0.512u 0.5n 0.5n 0.5n 1u)
+rbd12 bd12 0 1meg
+vbd14 bd14 0 pulse(0 1 0.514u 0.5n 0.5n 0.5n 1u)
+rbd14 bd14 0 1meg
+vbd16 bd16 0 pulse(0 1 0.516u 0.5n 0.5n 0.5n 1u)
+rbd16 bd16 0 1meg
+vbd18 bd18 0 pulse(0 1 0.518u 0.5n 0.5n 0.5n 1u)
+rbd18 bd18 0 1meg
+vbd20 bd20 0 pulse(0 1 0.520u 0.5n 0.5n 0.5n 1u)
+rbd20 bd20 0 1meg
+vbd22 bd22 0 pulse(0 1 0.522u 0.5n 0.5n 0.5n 1u)
+rbd22 bd22 0 1meg
+vbd24 bd24 0 pulse(0 1 0.524u 0.5n 0.5n 0.5n 1u)
+rbd24 bd24 0 1meg
+vbd26 bd26 0 pulse(0 1 0.526u 0.5n 0.5n 0.5n 1u)
+rbd26 bd26 0 1meg
+vbk4 bk4 0 pulse(0 1 0.530u 10n 10n 1n 1u)
+rbk4 bk4 0 1meg

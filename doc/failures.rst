@@ -55,17 +55,22 @@ Whole-circuit transient stopping with "timestep too small"
   kit flip-flop alone did not. Fixed in the benches, not the circuit: a
   truncation-error factor of 1 and time-step marks after each clock edge
   (``benches/clock_steps.inc``), which start the step short where the
-  comparator regenerates and the flip-flops switch. Over 100 us the runs then
-  showed one excursion above 3 V, at the first decision after the release,
-  against 148 to 304 with the default factor. The earlier cure, a ``gmin`` of 1e-11 S, only
-  moved the failure, and it stopped the operating point at ff, so it is gone.
-  A bench at 256 counted cycles now takes about 250 s of CPU.
+  comparator regenerates and the flip-flops switch. With marks up to 9.5 ns
+  after the rising edge two of the three ss modulator runs still stopped: there the
+  comparator regenerates 13 to 27 ns after the edge. With marks every 0.5 ns
+  up to 27.5 ns, 100 us runs at tt and ss showed one or two excursions above
+  3 V, within 0.5 us of the release from power-down, against 148 to 304 with the default factor. The
+  earlier cure, a ``gmin`` of 1e-11 S, only moved the failure, and it stopped
+  the operating point at ff, so it is gone. A bench at 256 counted cycles now
+  takes about 240 to 265 s of CPU.
 
 Wake-up range taken from too short a stretch
   The wake-up measurement takes each integrator output's steady-state range
   from the last half of a final window. At 12.5 % of full scale the idle
   pattern repeats over about 8 us, and a 15 us half left part of it out, so a
-  settled run read as unsettled. The window is now 40 us and the run 112.2 us.
+  settled run read as unsettled; at the corners the pattern's range also
+  wanders over tens of microseconds. The window is now 40 us, the run 112.2 us,
+  and the band is widened by a quarter of its span on each side.
 
 DAC
 ---

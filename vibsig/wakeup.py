@@ -15,7 +15,9 @@ import numpy as np
 from vibsig.bitstream import read_table
 
 BIAS_TOLERANCE = 0.01
-RANGE_PAD = 0.05
+# a 20 us stretch of a second-order loop's idle pattern does not visit the whole of its range,
+# so the band is widened by a quarter of its span on each side
+RANGE_PAD = 0.25
 
 
 def release_time(time, pd, vdd):
