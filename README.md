@@ -37,7 +37,40 @@ The control logic that sequences the wake-up (reset held for 8 cycles, `ready` a
 
 ## Results
 
-RESULTS_TABLE
+All figures are schematic: the blocks as hand-written transistor netlists, no
+layout drawn or extracted yet. They come from the CI run of `signoff run
+signoff/vibsig.toml` on revision 034f772 (tt 1.20 V 27 C, ss 1.08 V -20 C, ff
+1.32 V 85 C; 10 fixed-seed mismatch samples where the row asks for them),
+whose verdict was SIGNOFF OPEN: every unmet or unbuilt row is in
+`signoff/pending`. Worst value over the runs of each row.
+
+| row | limit | schematic | worst at | state |
+|---|---|---|---|---|
+| DAC output resistance, 0.30 to 0.60 V | at least 1 GOhm | 1.857 GOhm | ss, 1.08 V, 85 C | met |
+| P2 source-to-well forward bias | at most 0.3 V | 0.205 V | ff, 1.08 V | met |
+| mirror ratio error after trim | at most 0.3 % | 0.137 % | tt, sample 2 | met |
+| mirror ratio error before trim, 3 sigma | reported | -0.82 to +0.40 % | tt | stretch |
+| ones-density error, 12.5 / 50 / 87.5 % at tt | at most 0.02 | 0.0039 | tt, 87.5 % | met |
+| ones-density error, 25 / 50 / 75 % at each corner | at most 0.02 | 0.0039 | tt, 25 and 75 % | met |
+| active power at 50 % | at most 80 uW | 52.0 uW | tt | met |
+| input-referred noise, band average (.noise estimate) | at most 0.9 pA/rtHz | 1.112 pA/rtHz | ss | unmet |
+| wake-up from power-down release | at most 20 us | 62.1 us | ff, 12.5 % | unmet |
+| power-down current | at most 200 nA | 109.5 nA | ff, 1.32 V, 85 C | met |
+| first integrator phase margin | at least 60 deg | 65.6 deg | ff | met |
+| second integrator phase margin | at least 60 deg | 80.9 deg | ff | met |
+| gain-boost loop phase margin | at least 45 deg | 57.3 deg | ff | met |
+| bias start-up | at most 10 us | 0 us | all | met |
+| steering charge per rising step | at most 0.3 fC | 0.220 fC | ss, sample 7 | met (own row) |
+| SNDR, -6 dBFS sine, on the model | at least 74 dB | not built | | pending |
+| model against transistors, density at 25 % | within 0.01 | not built | | pending |
+| control logic rows | | not built | | pending |
+| DAC output resistance gain from the bulk drive | at least 1.2 times | not built | | stretch, pending |
+
+The whole modulator held the 256-cycle ones density to within 1/256 of the
+input at every corner and level, with `x1` between 0.287 and 0.656 V and `x2`
+between 0.321 and 0.728 V. The ideal-element loop gives 81.5 to 85.3 dB SQNR
+over the corners and passive crossings (`make loop`; see [doc/loop.rst](doc/loop.rst)).
+Run times are in [doc/runtime.rst](doc/runtime.rst).
 
 ## Using it
 
