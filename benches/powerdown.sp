@@ -30,7 +30,7 @@ xdut vdd 0 iin iref clk pd t0 t1 t2 t3 t4 bs ready vibsig
 .ic v(xdut.q)=0 v(xdut.qb)={vdd}
 
 * the macro starts in power-down, where the off mirror needs a shunt to find its dc point.
-* a charge tolerance of 10 fC keeps the time step off the digital nodes and the parasitic pnp
+* a charge tolerance of 10 fC keeps the time step off the digital nodes
 .option method=gear reltol=1e-3 chgtol=1e-14 rshunt=1e12
 .save i(vdd)
 .tran 10n 30u

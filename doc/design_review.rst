@@ -110,7 +110,7 @@ Findings
      - serious
      - ``dac_steer`` runs with 10 fixed-seed mismatch samples at every
        corner, and its largest magnitude is held below 0.3 fC.
-     - The project's row ``dac_steer_charge`` (largest 0.220 fC in the schematic run). The model and the
+     - The project's row ``dac_steer_charge`` (largest 0.220 fC, schematic, in the CI run of revision 034f772). The model and the
        whole-modulator mismatch run are not built yet.
    * - S2
      - Powered up with ``pd`` low, the control logic's flops start in

@@ -5,6 +5,15 @@ Each failure met while the blocks and benches were built, with its cause and
 its fix. Where a figure is still unmet, the note says so and the item stands in
 ``signoff/pending``.
 
+Where the figures come from: no layout exists yet, so every circuit figure
+below is from a schematic simulation, made while the block was built, in the
+block's own benches (``benches/``) at the corner the note names; those runs
+are not kept, and the README's table gives the current figures from the CI
+run. Figures in the loop notes are from the ideal-element loop model
+(``make loop``). The transient notes under the top level come from the
+``modulator`` and ``wakeup`` decks and from reduced copies of them (the
+comparator and flip-flop alone) run on the schematic.
+
 Loop
 ----
 

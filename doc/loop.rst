@@ -56,18 +56,19 @@ Values
      - ``VL - vcm`` = 0.4 ``vcm`` rppd/rhigh
      - rhigh and rppd replica
 
-At typical this gives ``G k1`` = 0.040 V, ``k2/k1`` = 2.20 and ``k0/k1`` = 1.10.
+At typical the model gives ``G k1`` = 0.040 V, ``k2/k1`` = 2.20 and ``k0/k1`` = 1.10.
 The second DAC is driven from the replica level rather than from the supply:
 with the supply, its share of ``k2`` and ``k0`` followed rhigh/rppd, which
 moves by up to 35 % across the corners, and the worst passive crossing gave
-75.7 dB (see the design failures).
+75.7 dB in the ideal-element model (see the design failures).
 
 Ideal-element results
 ---------------------
 
 Run ``make loop`` (``python3 -m vibsig.loop``, 65536 counted cycles of a
--6 dBFS sine per case). The figures below are from that run on this
-revision. SQNR is in 10 Hz to 3.9 kHz; the bar is 80 dB, with ``x1`` and
+-6 dBFS sine per case). The figures below are from the ideal-element model,
+not from transistors: one ``make loop`` run on this machine, with
+``vibsig/loop.py`` as it is in every revision since ecedc27. SQNR is in 10 Hz to 3.9 kHz; the bar is 80 dB, with ``x1`` and
 ``x2`` at least 0.2 V from either rail at 12.5 and 87.5 % of full scale.
 
 .. list-table::

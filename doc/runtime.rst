@@ -4,7 +4,7 @@ Run times
 Measured on this machine, 8 cores, in the CI run of ``.ci/run`` on a fresh
 clone of revision 034f772 with an empty HOME: ``signoff run`` on
 ``signoff/vibsig.toml`` ran its simulations 8 at a time, each ngspice on one
-thread.
+thread. Every run simulated the schematic netlists; no layout exists yet.
 
 Whole CI run: 12 min 8 s of wall time and 94 min 17 s of user CPU time (build,
 135 pytest cases, then ``signoff run``). The spec check took 712 s of it and

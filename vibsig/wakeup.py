@@ -15,8 +15,8 @@ import numpy as np
 from vibsig.bitstream import read_table
 
 BIAS_TOLERANCE = 0.01
-# a 20 us stretch of a second-order loop's idle pattern does not visit the whole of its range,
-# so the band is widened by a quarter of its span on each side
+# the idle pattern's range still wanders over tens of microseconds at the corners, more than
+# the band's half of the window shows, so the band is widened by a quarter of its span each side
 RANGE_PAD = 0.25
 
 
@@ -70,8 +70,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--file", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "wakeup.txt"))
     parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
-    # the band's half of the window must hold the whole idle pattern, which repeats over
-    # about 8 us at 12.5 % of full scale; 15 us missed parts of it
+    # the band's half of the window holds at least two repeats of the idle pattern, about 8 us
+    # at 12.5 % of full scale; a 15 us half missed parts of it
     parser.add_argument("--window", type=float, default=40e-6, help="final window, s")
     args = parser.parse_args(argv)
     if args.vdd is None:
