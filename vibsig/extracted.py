@@ -1,0 +1,130 @@
+"""An extracted netlist in the form that the long transients simulate.
+
+Magic gives every drawn unit of a common-centroid array as a device of its
+own, and every dummy too. This writes the same subcircuit with the units
+that share all four nets and their size merged into one device of as many
+fingers, and with the dummies whose four terminals sit on one net left out.
+Wiring capacitances, resistors and every other line are kept as they are.
+"""
+
+import argparse
+import sys
+from collections import OrderedDict
+
+MOS_MODELS = {"sg13_lv_pmos", "sg13_lv_nmos", "sg13_hv_pmos", "sg13_hv_nmos"}
+SUMMED = ("ad", "as", "pd", "ps")
+
+
+def logical_lines(text):
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def value(text):
+    """A SPICE number with its scale suffix."""
+    scales = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+    lowered = text.lower()
+    for suffix in ("meg", "t", "g", "k", "m", "u", "n", "p", "f"):
+        if lowered.endswith(suffix):
+            return float(lowered[: -len(suffix)]) * scales[suffix]
+    return float(lowered)
+
+
+def parse_mos(line):
+    words = line.split()
+    if len(words) < 6 or words[5] not in MOS_MODELS:
+        return None
+    params = OrderedDict()
+    for word in words[6:]:
+        if "=" not in word:
+            raise ValueError(f"not a parameter: {word!r} in {line!r}")
+        key, text = word.split("=", 1)
+        params[key.lower()] = text
+    for key in ("w", "l"):
+        if key not in params:
+            raise ValueError(f"no {key} in {line!r}")
+    return {"name": words[0], "nets": words[1:5], "model": words[5], "params": params}
+
+
+def merge(text):
+    """The netlist with parallel units merged and shorted dummies dropped."""
+    out, groups, order = [], {}, []
+    for line in logical_lines(text):
+        device = parse_mos(line) if line[:1] in "Xx" else None
+        if device is None:
+            out.append(line)
+            continue
+        drain, gate, source, bulk = device["nets"]
+        if drain == gate == source == bulk:
+            continue
+        params = device["params"]
+
+        # a unit drawn the other way round has its drain and source swapped
+        if source < drain:
+            drain, source = source, drain
+            for a, b in (("ad", "as"), ("pd", "ps")):
+                if a in params and b in params:
+                    params[a], params[b] = params[b], params[a]
+        key = (device["model"], drain, gate, source, bulk, value(params["l"]),
+               value(params["w"]) / value(params.get("ng", "1")))
+        if key not in groups:
+            groups[key] = {"device": device, "line": line, "nets": [drain, gate, source, bulk], "count": 0,
+                           "sums": {k: 0.0 for k in ("w",) + SUMMED}, "fingers": 0}
+            order.append(key)
+            out.append(key)
+        group = groups[key]
+        group["count"] += 1
+        group["fingers"] += int(round(value(params.get("ng", "1"))))
+        for name in ("w",) + SUMMED:
+            if name in params:
+                group["sums"][name] += value(params[name])
+
+    lines = []
+    for item in out:
+        if not isinstance(item, tuple):
+            lines.append(item)
+            continue
+        group = groups[item]
+        if group["count"] == 1:
+            lines.append(group["line"])
+            continue
+        device = group["device"]
+        params = OrderedDict(device["params"])
+        params["w"] = f"{group['sums']['w']:.6g}"
+        for name in SUMMED:
+            if name in params:
+                params[name] = f"{group['sums'][name]:.6g}"
+        if group["fingers"] > 1:
+            params["ng"] = str(group["fingers"])
+        words = [device["name"], *group["nets"], device["model"]]
+        words += [f"{k}={v}" for k, v in params.items()]
+        lines.append(" ".join(words))
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("netlist")
+    parser.add_argument("--output", required=True)
+    args = parser.parse_args(argv)
+    try:
+        with open(args.netlist) as handle:
+            text = handle.read()
+        if ".subckt" not in text.lower():
+            raise ValueError(f"{args.netlist}: no subcircuit")
+        merged = merge(text)
+    except (OSError, ValueError) as error:
+        print(f"extracted: {error}", file=sys.stderr)
+        return 1
+    with open(args.output, "w") as handle:
+        handle.write(merged)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
