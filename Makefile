@@ -2,15 +2,52 @@ PYTHON ?= python3
 CORNER ?= tt_1p20V_27C
 LEVEL ?= 0.25
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+CTRL := build/ctrl
+CORE := build/layout/vibsig_dac_core.gds
+EXTRACTED := build/extracted/vibsig_dac_core
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+RECORDS := benches/records.toml
 
-.PHONY: all build test signoff ci modulator loop clean
+.PHONY: all build layout rules picture test signoff ci modulator loop sine powerup mismatch crossings clean
+.DELETE_ON_ERROR:
 
 all: build
 
-build:
+build: $(CTRL)/vibsig_ctrl.spice $(CTRL)/vibsig_ctrl.vvp $(EXTRACTED)_merged.spice
 	$(PYTHON) -m compileall -q vibsig benches
 
-test: build
+# drawn dac core, its extraction by signoff, and the form that the benches simulate
+layout: $(CORE)
+
+$(CORE): layout/vibsig_dac_core.py
+	$(KLAYOUT_PYTHON) layout/vibsig_dac_core.py
+
+$(EXTRACTED).spice: $(CORE) spice/vibsig_dac_core.spice
+	signoff extract signoff/vibsig_dac_core.toml vibsig_dac_core
+
+$(EXTRACTED)_merged.spice: $(EXTRACTED).spice vibsig/extracted.py
+	$(PYTHON) -m vibsig.extracted $< --output $@
+
+rules: $(CORE)
+	$(PYTHON) layout/rules.py $(CORE)
+
+picture: $(CORE)
+	$(KLAYOUT_PYTHON) layout/vibsig_dac_core.py --picture
+
+# control logic, mapped to the kit's cells and compiled for co-simulation
+$(CTRL)/vibsig_ctrl.json: rtl/vibsig_ctrl.sv rtl/vibsig_ctrl.tcl
+	mkdir -p $(CTRL)
+	TMPDIR=/tmp yosys -q -l $(CTRL)/yosys.log -c rtl/vibsig_ctrl.tcl -- $@
+
+$(CTRL)/vibsig_ctrl.spice: $(CTRL)/vibsig_ctrl.json vibsig/netlist.py
+	$(PYTHON) -m vibsig.netlist $< $(STDCELL)/spice/sg13g2_stdcell.spice --top vibsig_ctrl --output $@
+
+$(CTRL)/vibsig_ctrl.vvp: rtl/vibsig_ctrl.sv
+	mkdir -p $(CTRL)
+	iverilog -g2012 -o $@ $<
+
+test: build rules
 	$(PYTHON) -m pytest -q tests
 
 signoff: build
@@ -24,6 +61,25 @@ modulator: build
 
 loop: build
 	$(PYTHON) -m vibsig.loop
+
+# recorded runs outside CI, each in a folder of its own under build/records
+sine: build
+	signoff sim $(RECORDS) sine --corner $(CORNER) -D run=sine-$(CORNER) --out build/records/sine-$(CORNER)
+
+mismatch: build
+	signoff sim $(RECORDS) mismatch --corner tt_1p20V_27C,ss_1p08V_m20C --at level=0.25 --samples 10 \
+		-D run=mismatch --out build/records/mismatch
+
+powerup: build
+	signoff sim $(RECORDS) powerup --corner ss_1p08V_m20C --at ramp=100e-6,1e-3 -D run=powerup \
+		--out build/records/powerup
+	signoff sim $(RECORDS) powerup --corner ss_1p08V_m20C --at pdlow=1 -D run=powerup-pdlow \
+		--out build/records/powerup-pdlow
+
+CROSSINGS := ss_1p08V_m20C,ff_1p08V_85C,ff_1p32V_85C_passives_wcs,ss_1p08V_m20C_passives_bcs
+crossings: build
+	signoff sim $(RECORDS) dac_rout dac_loop int1_loop int2_loop comp_check bias_startup \
+		--corner $(CROSSINGS) -D run=crossings --out build/records/crossings
 
 clean:
 	rm -rf build

@@ -42,3 +42,7 @@ vbd26 bd26 0 pulse(0 1 0.526u 0.5n 0.5n 0.5n 1u)
 rbd26 bd26 0 1meg
 vbk4 bk4 0 pulse(0 1 0.530u 10n 10n 1n 1u)
 rbk4 bk4 0 1meg
+* Release from power-down at 2.2 us, where the logic's switched supply and the dac's mirror
+* come up: a mark every 1 ns for 200 ns.
+vbkpd bkpd 0 pulse(0 1 2.2u 0.5n 0.5n 0 1n 200)
+rbkpd bkpd 0 1meg

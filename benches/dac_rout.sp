@@ -1,4 +1,5 @@
 dac output resistance over the output range
+.include $ROOT/spice/vibsig_dac.spice
 
 vdd vdd 0 {vdd}
 vpd pd 0 0
@@ -27,5 +28,8 @@ xdut vdd 0 pd iref ibias bit bitb t0 t1 t2 t3 t4 iout vibsig_dac
 .nodeset v(xdut.nx)={vdd-0.65} v(xdut.ny)={vdd-0.55} v(xdut.na)={vdd-0.24} v(xdut.nb)={vdd-0.24}
 .nodeset v(xdut.nw)={vdd-0.52}
 
+.control
+set levels = ( 0.30 0.35 0.40 0.45 0.50 0.55 0.60 )
+.endc
 .include $ROOT/benches/dac_rout_sweep.inc
 .end

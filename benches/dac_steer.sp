@@ -1,4 +1,5 @@
 dac charge per rising step of bit into the first integrator
+.include $ROOT/spice/vibsig_dac.spice
 
 vdd vdd 0 {vdd}
 vpd pd 0 0

@@ -18,6 +18,7 @@ from vibsig import ratio  # noqa: E402
 DECK = """dac mirror ratio over the trim codes
 .include {header}
 .include {netlist}
+.include {root}/spice/vibsig_dac.spice
 
 vdd vdd 0 {{vdd}}
 vpd pd 0 0
@@ -42,8 +43,8 @@ vt4 t4 0 0
 xdut vdd 0 pd iref ibias bit bitb t0 t1 t2 t3 t4 iout vibsig_dac
 
 * every code starts its operating point afresh, so the nets of the mirror and its loops get a start
-.nodeset v(xdut.nx)={{vdd-0.8}} v(xdut.ny)={{vdd-0.55}} v(xdut.na)={{vdd-0.28}} v(xdut.nb)={{vdd-0.28}}
-.nodeset v(xdut.nw)={{vdd-0.53}} v(xdut.ns)={{0.375*vdd+0.02}} v(xdut.nd)={{0.375*vdd}}
+.nodeset v(xdut.nx)={{vdd-0.6}} v(xdut.ny)={{vdd-0.5}} v(xdut.na)={{vdd-0.25}} v(xdut.nb)={{vdd-0.25}}
+.nodeset v(xdut.nw)={{vdd-0.52}} v(xdut.ns)={{0.375*vdd+0.02}} v(xdut.nd)={{0.375*vdd}}
 
 .control
 set numdgt=12
@@ -65,33 +66,42 @@ def code_steps(supply):
     return "\n".join(lines)
 
 
-def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    supply = float(os.environ["SIGNOFF_VDD"])
-    deck = DECK.format(
-        header=os.environ["SIGNOFF_HEADER"],
-        netlist=os.environ["SIGNOFF_NETLIST"],
-        steps=code_steps(supply),
-    )
-    (folder / "dac_trim.sp").write_text(deck)
+def run_ngspice(folder, deck, name):
+    """Run a deck in folder with the kit's start-up file; its output goes to NAME.log."""
+    (folder / f"{name}.sp").write_text(deck)
 
     # a bare run needs the kit's ngspice start-up file for its compiled models
     kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
     shutil.copy(kit, folder / ".spiceinit")
     env = dict(os.environ, PDK="ihp-sg13g2")
     result = subprocess.run(
-        ["ngspice", "-b", "dac_trim.sp"],
+        ["ngspice", "-b", f"{name}.sp"],
         cwd=folder, env=env, capture_output=True, text=True,
     )
-    (folder / "dac_trim.log").write_text(result.stdout + result.stderr)
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
-        print(f"dac_trim: ngspice exited with {result.returncode}, see {folder / 'dac_trim.log'}", file=sys.stderr)
-        return 1
+        raise RuntimeError(f"ngspice exited with {result.returncode}, see {folder / (name + '.log')}")
 
+
+def search(folder, supply):
+    """Output currents at the 32 codes on this sample, and the trim figures."""
+    deck = DECK.format(
+        header=os.environ["SIGNOFF_HEADER"],
+        root=Path(__file__).resolve().parent.parent,
+        netlist=os.environ["SIGNOFF_NETLIST"],
+        steps=code_steps(supply),
+    )
+    run_ngspice(folder, deck, "dac_trim")
+    currents = ratio.read_currents(folder / "dac_trim.txt")
+    return currents, ratio.summary(ratio.ratios(currents))
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    supply = float(os.environ["SIGNOFF_VDD"])
     try:
-        currents = ratio.read_currents(folder / "dac_trim.txt")
-        figures = ratio.summary(ratio.ratios(currents))
-    except (OSError, ValueError) as error:
+        currents, figures = search(folder, supply)
+    except (OSError, ValueError, RuntimeError) as error:
         print(f"dac_trim: {error}", file=sys.stderr)
         return 1
 
@@ -102,6 +112,8 @@ def main():
     print(f"code = {figures['code']}")
     for name in ("ratio_code0", "ratio_code16", "ratio_code31"):
         print(f"{name} = {figures[name]:.6f}")
+    print(f"step_min_pct = {figures['step_min_pct']:.4f}")
+    print(f"step_max_pct = {figures['step_max_pct']:.4f}")
     return 0
 
 

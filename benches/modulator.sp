@@ -1,6 +1,8 @@
 vibsig whole modulator at a constant input level
 .param level=0.5
 .include $ROOT/spice/vibsig.spice
+* control logic as its rtl in icarus, because its kit cells make this run 2.5 times longer
+.include $ROOT/benches/ctrl_cosim.inc
 
 vdd vdd 0 {vdd}
 

@@ -1,4 +1,5 @@
 vibsig input-referred current noise with the DAC on
+.include $ROOT/spice/vibsig_dac.spice
 vdd vdd 0 {vdd}
 
 * blocks of the signal path, the second integrator held in reset as the first one's load

@@ -1,6 +1,7 @@
 vibsig supply current in power-down with the clock running
 .param level=0
 .include $ROOT/spice/vibsig.spice
+.include $ROOT/build/ctrl/vibsig_ctrl.spice
 
 vdd vdd 0 {vdd}
 

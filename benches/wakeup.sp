@@ -1,6 +1,9 @@
 vibsig wake-up from power-down at a constant input level
 .param level=0.125
 .include $ROOT/spice/vibsig.spice
+* control logic as its rtl in icarus. With its kit-cell netlist ngspice stops ("timestep too
+* small") where the logic's switched supply comes up or its reset ends, at every corner
+.include $ROOT/benches/ctrl_cosim.inc
 
 vdd vdd 0 {vdd}
 
@@ -35,14 +38,17 @@ xdut vdd 0 iin iref clk pd t0 t1 t2 t3 t4 bs ready vibsig
 * keep the step short while the comparator and the flip-flops switch (see that file)
 .include $ROOT/benches/clock_steps.inc
 .option method=gear reltol=1e-3 chgtol=1e-14 trtol=1 rshunt=1e12
-.save v(pd) v(xdut.x1) v(xdut.x2) @n.xdut.xbias.xpdac.nsg13_lv_pmos[ids]
+.save v(pd) v(xdut.x1) v(xdut.x2) v(xdut.rst) @n.xdut.xbias.xpdac.nsg13_lv_pmos[ids]
+.save @n.xdut.xdac.xrest.xsout.nsg13_lv_pmos[ids] @n.xdut.xdac.xrest.xsdump.nsg13_lv_pmos[ids]
 .tran 20n 112.2u
 
 .control
 run
 let ibias = @n.xdut.xbias.xpdac.nsg13_lv_pmos[ids]
+* the dac's current is the sum of its two steering switches'
+let idac = @n.xdut.xdac.xrest.xsout.nsg13_lv_pmos[ids] + @n.xdut.xdac.xrest.xsdump.nsg13_lv_pmos[ids]
 set wr_singlescale
 set wr_vecnames
-wrdata wakeup.txt v(pd) ibias v(xdut.x1) v(xdut.x2)
+wrdata wakeup.txt v(pd) ibias v(xdut.x1) v(xdut.x2) v(xdut.rst) idac
 .endc
 .end

@@ -8,40 +8,44 @@ from vibsig import dac_loop
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# the bench opens the boost loop at the cascode's gate and well and the servo loop at its input
-BREAKS = {
-    "xp2 ns nw nb nw": "xp2 ns nwb nb nwb",
-    "xq2 vss nw nb": "xq2 vss nwb nb",
-    "xsa sm nd st st": "xsa sm ndb st st",
+# the bench joins the core and the rest as vibsig_dac does, except at the two probes
+OPENED = {
+    "vibsig_dac_core": {"nw": "nwb", "well": "nwb", "amp": "amp"},
+    "vibsig_dac_rest": {"nw": "nwb", "well": "nwb", "sense": "ndb"},
 }
-INJECTIONS = {
-    "vinjb nwb nw dc 0 ac 0",
+PROBES = {
+    "vinjb nwb amp dc 0 ac 0",
     "iinjb 0 nwb dc 0 ac 0",
     "vinjs ndb nd dc 0 ac 0",
     "iinjs 0 ndb dc 0 ac 0",
 }
 
 
-def subckt(text, name):
-    match = re.search(rf"^\.subckt {name} (.*?)\n(.*?)^\.ends {name}", text, re.S | re.M)
-    assert match, f"no subcircuit {name}"
-    lines = [line.split(" $ ")[0].strip() for line in match.group(2).splitlines()]
-    return match.group(1).split(), [line for line in lines if line and not line.startswith("*")]
+def unfold(text):
+    return re.sub(r"\n\+", " ", text).splitlines()
 
 
-def test_bench_copy_matches_the_cell():
-    ports, cell = subckt((ROOT / "spice" / "vibsig_dac.spice").read_text(), "vibsig_dac")
-    copy_ports, copy = subckt((ROOT / "benches" / "dac_loop.sp").read_text(), "dac_loop_copy")
-    assert copy_ports == ports
+def connections(text, cell):
+    """Port-to-net map of the one instance of cell in a netlist."""
+    ports = next(line.split()[2:] for line in unfold((ROOT / "spice" / f"{cell}.spice").read_text())
+                 if line.startswith(f".subckt {cell} "))
+    found = [line.split()[1:-1] for line in unfold(text) if line.split()[-1:] == [cell]]
+    assert len(found) == 1, f"expected one instance of {cell}"
+    assert len(found[0]) == len(ports)
+    return dict(zip(ports, found[0]))
 
-    expected = []
-    for line in cell:
-        for old, new in BREAKS.items():
-            if line.startswith(old + " "):
-                line = new + line[len(old):]
-        expected.append(line)
-    assert [line for line in copy if line not in INJECTIONS] == expected
-    assert INJECTIONS <= set(copy)
+
+def test_bench_joins_the_cells_as_the_wrapper_does():
+    wrapper = (ROOT / "spice" / "vibsig_dac.spice").read_text()
+    bench = (ROOT / "benches" / "dac_loop.sp").read_text()
+
+    # bench nets are the wrapper's, with vss as 0 and iout on the integrator's input
+    renamed = {"vss": "0", "iout": "iin"}
+    for cell, opened in OPENED.items():
+        expected = {port: renamed.get(net, net) for port, net in connections(wrapper, cell).items()}
+        expected.update(opened)
+        assert connections(bench, cell) == expected
+    assert PROBES <= {line.strip() for line in bench.splitlines()}
 
 
 @pytest.mark.parametrize("order", [1, -1])

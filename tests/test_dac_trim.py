@@ -48,6 +48,26 @@ def test_summary_signs_and_magnitudes():
     assert figures["ratio_code0"] == pytest.approx(0.949)
     assert figures["ratio_code16"] == pytest.approx(0.989)
     assert figures["ratio_code31"] == pytest.approx(1.0265)
+    assert figures["step_min_pct"] == pytest.approx(0.25)
+    assert figures["step_max_pct"] == pytest.approx(0.25)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_steps_find_the_smallest_and_largest_in_either_order(order):
+    values = linear_ratios(0.0)
+    values[16:] -= 0.002
+    values[8:] += 0.001
+    if order == -1:
+        values = 2.0 - values[::-1]
+    figures = ratio.summary(values)
+    assert figures["step_min_pct"] == pytest.approx(0.05)
+    assert figures["step_max_pct"] == pytest.approx(0.35)
+
+
+def test_a_code_that_is_not_monotonic_gives_a_negative_step():
+    values = linear_ratios(0.0)
+    values[16:] -= 0.004
+    assert ratio.summary(values)["step_min_pct"] == pytest.approx(-0.15)
 
 
 def test_read_currents(tmp_path):

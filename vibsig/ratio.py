@@ -1,8 +1,10 @@
 """Mirror ratio of the DAC over its trim codes, and the code that trims it.
 
-Code 16 is the nominal 25:25 ratio. The trim search reads the output current
+Code 16 is the nominal 1:1 ratio. The trim search reads the output current
 at every one of the 32 codes, in code order, and picks the code whose ratio
-lies nearest to one.
+lies nearest to one. The steps between neighbouring codes are given in
+percent of the reference; a step of zero or less is a code that is not
+monotonic.
 """
 
 import re
@@ -51,8 +53,14 @@ def pick_code(ratio):
     return code, float(error[code])
 
 
+def steps(ratio):
+    """Step from each code to the next, in percent of the reference."""
+    return np.diff(np.asarray(ratio, dtype=float)) * 100.0
+
+
 def summary(ratio):
     code, trimmed = pick_code(ratio)
+    step = steps(ratio)
     return {
         "untrimmed_error_pct": (ratio[NOMINAL_CODE] - 1.0) * 100.0,
         "trimmed_error_pct": abs(trimmed),
@@ -60,4 +68,6 @@ def summary(ratio):
         "ratio_code0": ratio[0],
         "ratio_code16": ratio[NOMINAL_CODE],
         "ratio_code31": ratio[CODES - 1],
+        "step_min_pct": float(step.min()),
+        "step_max_pct": float(step.max()),
     }

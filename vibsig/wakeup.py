@@ -1,9 +1,12 @@
 """Wake-up time from power-down release, from a whole-circuit transient.
 
-The deck writes `wrdata wakeup.txt v(pd) ibias v(x1) v(x2)` with
+The deck writes `wrdata wakeup.txt v(pd) ibias v(x1) v(x2) v(rst) idac` with
 `wr_singlescale` and `wr_vecnames`, where ibias is a bias output's device
-current.  The final window at the end of the run gives the bias's final value
-and the steady-state range of each integrator output at this input level.
+current and idac the DAC's output current.  The final window at the end of the
+run gives the bias's final value and the steady-state range of each
+integrator output at this input level.  The wake-up ends no earlier than the
+release of the integrators' reset.  The DAC's error at that release is taken
+against its mean current over the last half of the final window.
 """
 
 import argparse
@@ -37,7 +40,7 @@ def last_exit(time, outside, after):
     return float(time[min(k + 1, len(time) - 1)])
 
 
-def settle_times(table, vdd, window):
+def settle_times(table, vdd, window, release=None):
     """Release time and the last exit of the bias, x1 and x2 from their final bands.
 
     The bands come from the last half of the final window, and every
@@ -45,7 +48,8 @@ def settle_times(table, vdd, window):
     taken as not settled.
     """
     time = table["time"]
-    release = release_time(time, table["pd"], vdd)
+    if release is None:
+        release = release_time(time, table["pd"], vdd)
     final_start = time[-1] - window
     if final_start <= release:
         raise ValueError("the final window starts before the release")
@@ -66,6 +70,23 @@ def settle_times(table, vdd, window):
     return release, times
 
 
+def dac_error(table, vdd, window):
+    """Release time of rst and the DAC current's error then, in percent of its final mean."""
+    time, rst, idac = table["time"], table["rst"], np.abs(table["idac"])
+    falls = np.nonzero((rst[:-1] >= vdd / 2) & (rst[1:] < vdd / 2))[0]
+    if falls.size == 0:
+        raise ValueError("rst never falls through mid-rail")
+    k = falls[-1]
+    release = float(time[k] + (rst[k] - vdd / 2) / (rst[k] - rst[k + 1]) * (time[k + 1] - time[k]))
+    final = time >= time[-1] - window / 2
+    if release >= time[final][0]:
+        raise ValueError("rst falls inside the final window")
+    final_mean = float(np.mean(idac[final]))
+    if final_mean <= 0:
+        raise ValueError("the DAC's current is zero at the end of the run")
+    return release, (float(np.interp(release, time, idac)) / final_mean - 1.0) * 100.0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--file", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "wakeup.txt"))
@@ -78,11 +99,17 @@ def main(argv=None):
         print("wakeup: the supply must be given", file=sys.stderr)
         return 1
     try:
-        table = read_table(args.file, ["pd", "ibias", "x1", "x2"])
+        table = read_table(args.file, ["pd", "ibias", "x1", "x2", "rst", "idac"])
         release, times = settle_times(table, args.vdd, args.window)
-    except (OSError, ValueError) as error:
-        print(f"wakeup: {error}", file=sys.stderr)
+        rst_release, dac_error_pct = dac_error(table, args.vdd, args.window)
+    except (OSError, ValueError) as problem:
+        print(f"wakeup: {problem}", file=sys.stderr)
         return 1
+    print(f"dac_error_pct = {dac_error_pct:.4g}")
+
+    # outputs held in reset sit inside their range already, so the wake-up lasts at least
+    # until the integrators are released
+    times["rst"] = rst_release
     for name, value in times.items():
         print(f"t_{name}_us = {(value - release) * 1e6:.4g}")
     print(f"t_wake_us = {(max(times.values()) - release) * 1e6:.4g}")
