@@ -13,7 +13,11 @@
 vbk1 bk1 0 pulse(0 1 0.5005u 0.5n 1n 1n 0.5u)
 rbk1 bk1 0 1meg
 * Rising edge, where the comparator regenerates 3 ns (ff) to 27 ns (ss) after the edge:
-* a mark every 0.5 ns from 2 to 27.5 ns, then at 30, 40, 41 and 51 ns.
+* a mark every 0.5 ns from 2 to 27.5 ns, then at 30, 40, 41 and 51 ns. The marks past 10 ns
+* are placed only at a supply below 1.15 V, which the ss corner's 1.08 V is. At 1.2 and 1.32 V
+* the comparator resolves within 6 ns (comp_check), and the late marks made up half of all
+* time points of a modulator run.
+.param late_marks={vdd < 1.15 ? 0.51u : 1}
 vbd2 bd2 0 pulse(0 1 0.502u 0.5n 0.5n 0.5n 1u)
 rbd2 bd2 0 1meg
 vbd4 bd4 0 pulse(0 1 0.504u 0.5n 0.5n 0.5n 1u)
@@ -22,25 +26,25 @@ vbd6 bd6 0 pulse(0 1 0.506u 0.5n 0.5n 0.5n 1u)
 rbd6 bd6 0 1meg
 vbd8 bd8 0 pulse(0 1 0.508u 0.5n 0.5n 0.5n 1u)
 rbd8 bd8 0 1meg
-vbd10 bd10 0 pulse(0 1 0.510u 0.5n 0.5n 0.5n 1u)
+vbd10 bd10 0 pulse(0 1 {late_marks} 0.5n 0.5n 0.5n 1u)
 rbd10 bd10 0 1meg
-vbd12 bd12 0 pulse(0 1 0.512u 0.5n 0.5n 0.5n 1u)
+vbd12 bd12 0 pulse(0 1 {late_marks+0.002u} 0.5n 0.5n 0.5n 1u)
 rbd12 bd12 0 1meg
-vbd14 bd14 0 pulse(0 1 0.514u 0.5n 0.5n 0.5n 1u)
+vbd14 bd14 0 pulse(0 1 {late_marks+0.004u} 0.5n 0.5n 0.5n 1u)
 rbd14 bd14 0 1meg
-vbd16 bd16 0 pulse(0 1 0.516u 0.5n 0.5n 0.5n 1u)
+vbd16 bd16 0 pulse(0 1 {late_marks+0.006u} 0.5n 0.5n 0.5n 1u)
 rbd16 bd16 0 1meg
-vbd18 bd18 0 pulse(0 1 0.518u 0.5n 0.5n 0.5n 1u)
+vbd18 bd18 0 pulse(0 1 {late_marks+0.008u} 0.5n 0.5n 0.5n 1u)
 rbd18 bd18 0 1meg
-vbd20 bd20 0 pulse(0 1 0.520u 0.5n 0.5n 0.5n 1u)
+vbd20 bd20 0 pulse(0 1 {late_marks+0.01u} 0.5n 0.5n 0.5n 1u)
 rbd20 bd20 0 1meg
-vbd22 bd22 0 pulse(0 1 0.522u 0.5n 0.5n 0.5n 1u)
+vbd22 bd22 0 pulse(0 1 {late_marks+0.012u} 0.5n 0.5n 0.5n 1u)
 rbd22 bd22 0 1meg
-vbd24 bd24 0 pulse(0 1 0.524u 0.5n 0.5n 0.5n 1u)
+vbd24 bd24 0 pulse(0 1 {late_marks+0.014u} 0.5n 0.5n 0.5n 1u)
 rbd24 bd24 0 1meg
-vbd26 bd26 0 pulse(0 1 0.526u 0.5n 0.5n 0.5n 1u)
+vbd26 bd26 0 pulse(0 1 {late_marks+0.016u} 0.5n 0.5n 0.5n 1u)
 rbd26 bd26 0 1meg
-vbk4 bk4 0 pulse(0 1 0.530u 10n 10n 1n 1u)
+vbk4 bk4 0 pulse(0 1 {late_marks+0.02u} 10n 10n 1n 1u)
 rbk4 bk4 0 1meg
 * Release from power-down at 2.2 us, where the logic's switched supply and the dac's mirror
 * come up: a mark every 1 ns for 200 ns.

@@ -66,7 +66,7 @@ def main():
         _, figures = trim.search(folder, supply)
         code = figures["code"]
         trim.run_ngspice(folder, modulator_deck(folder, code, level), "modulator")
-        result = bitstream.measure(folder / "modulator.txt", level, supply, 60.5e-6, 256)
+        result = bitstream.measure(folder / "modulator.txt", level, supply, 30.5e-6, 256)
     except (OSError, ValueError, RuntimeError) as error:
         print(f"mismatch: {error}", file=sys.stderr)
         return 1

@@ -38,9 +38,9 @@ xdut vdd 0 iin iref clk pd t0 t1 t2 t3 t4 bs ready vibsig
 * a charge tolerance of 10 fC, a truncation-error factor of 1 and the marks of clock_steps.inc
 * keep the step short while the comparator and the flip-flops switch (see that file)
 .include $ROOT/benches/clock_steps.inc
-.option method=gear reltol=1e-3 chgtol=1e-14 trtol=1 rshunt=1e12
+.option method=gear reltol=1e-3 chgtol=1e-14 trtol=1 rshunt=1e12 klu
 .save v(bs) v(xdut.x1) v(xdut.x2) i(vdd)
-.tran 50n 317u
+.tran 50n 287u
 
 .control
 run

@@ -81,6 +81,40 @@ Wake-up range taken from too short a stretch
   wanders over tens of microseconds. The window is now 40 us, the run 112.2 us,
   and the band is widened by a quarter of its span on each side.
 
+Control logic and wake-up
+-------------------------
+
+Integrators running open for 1.5 us after their release
+  With the comparator's clock started on the falling edge after ``rst`` fell,
+  the first bit reached the DAC 1.5 us after the release, and ``fb`` was held
+  low in reset. At 87.5 % of full scale ``x2`` fell to 0.11 V and the
+  wake-up took 34.4 us at tt. The comparator's first edge is now the one that
+  releases ``rst``, and only ``pd`` holds ``fb`` low, so the first decision
+  is taken with the second DAC in its resting state. The wake-up at tt is
+  then 9.3 us at both levels (the release of ``rst``).
+
+Wake-up of 24.9 us at ss, 1.08 V, -20 C and 87.5 %
+  After the release ``x1`` starts at ``vcm`` and drifts for some 12 us to
+  the mean it holds at 87.5 % of full scale, and it leaves the steady-state
+  band once more at 24.9 us. The other five cases wake within 9.3 to
+  12.5 us. Not mended yet; the row is open.
+
+Kit-cell logic that stopped the wake-up transient
+  With the logic as its kit-cell netlist, ngspice stopped with "timestep too
+  small" 20 to 350 ns after ``pd`` fell, where the switched supply comes up
+  and where the logic's reset ends, at every corner. Time-step marks down to
+  0.1 ns, a relative tolerance down to 1e-4, a slower header and a buffer
+  that sharpens the delayed reset each moved the stop without removing it.
+  The flops' reset now comes straight from an always-on gate (active low),
+  which is right for the power-up in any case, and ``wakeup`` runs the logic
+  co-simulated, as ``modulator`` does. ``powerdown`` runs the kit cells.
+
+Co-simulated logic that never started
+  Given the compiled RTL by its absolute path, d_cosim reported no ports
+  ("mismatched XSPICE/co-simulator input counts: 2/0") and the logic stayed
+  in reset. A deck written by a script now links the file into its run folder,
+  as signoff does for its own decks.
+
 DAC
 ---
 
@@ -113,9 +147,58 @@ Gate tunnelling in the trim stacks
 
 Noise of 3.7 pA/rtHz with P0 and P1 in triode
   The boost amplifier's noise reached the output through P1's output
-  conductance. Fixed by moving P0 and P1 into saturation (unit 1/50 um). The DAC
-  still gives 1.08 pA/rtHz against the row's 0.9, from the thermal floor of P0
-  and P1 at 2 uA with at most 0.27 V of drain voltage hot.
+  conductance. Fixed by moving P0 and P1 into saturation (unit 1/50 um).
+
+Noise of 1.08 to 1.11 pA/rtHz with undegenerated P0 and P1
+  P0 and P1 at 0.3 V of overdrive gave 0.53 pA/rtHz of channel noise each and
+  0.40 of flicker each, and the boost amplifier's input pair and load 0.41
+  together, against the row's 0.9. The noise of a current source falls only
+  with the voltage it is given, and P1 had no more. The following attempts
+  were run on the schematic with the ``noise`` deck's circuit; the figures
+  are band averages.
+
+  #. 60 kOhm of rppd degeneration on each side, P0 and P1 of 4 um / 8 um
+     units, narrow units for the trim legs: 0.92 pA/rtHz at tt and 1.02 at ff
+     and 85 C. P1 sat 0.08 V into triode at ss, 1.08 V and 85 C, and the trim
+     was not monotonic at code 16 (see the trim legs below).
+  #. 75 kOhm, 6 um / 12 um units: 0.72 at tt and 0.80 at ff, but the output
+     resistance fell to 1.00 GOhm at ss, 1.08 V, 85 C and 0.60 V out, with
+     P2's drain 0.075 V above its well.
+  #. Weak inversion instead (12 um / 6 um units): 0.99 at tt and 1.23 at ff,
+     because the lower source-gate voltage took drain voltage from P1 and its
+     larger output conductance let the boost amplifier's noise through.
+  #. 68 kOhm, 6 um / 12 um units, the boost amplifier's input pair and load
+     at four times the area, P2 of 20 um / 0.3 um: 0.72 at tt, 0.66 at ss and
+     -20 C, 0.81 at ff and 85 C, with 1.74 GOhm of output resistance at ss,
+     1.08 V and 85 C. This is the circuit.
+
+Output resistance lost to a wide cascode
+  P2 at 40 um / 0.3 um had a lower source-gate voltage, but at 80 um it gave
+  half the output resistance at 0.60 V out hot. The drain-edge junction of P2
+  leaks into the driven well, and setting the drain area and perimeter to zero
+  changed nothing, so the gate-edge part, which grows with the width, sets it.
+  P2 is 20 um wide.
+
+Trim legs that carried more than their share
+  With 0.5, 0.25 and stacked 0.25 unit widths for the small legs, code 16 lay
+  0.04 to 0.09 % below code 15 over the corners, and with half-size units in
+  the stacks still 0.08 to 0.12 % above. Legs built from full units in series
+  give steps of 0.225 to 0.284 % at every corner.
+
+Steering charge above 0.3 fC on one sample at ss
+  The project's row holds the charge exchanged with ``iin`` per rising step
+  of ``bit`` to 0.3 fC on every mismatch sample. On the extracted core sample
+  6 at ss reads 0.324 fC (the first circuit's worst was 0.220 fC). Without
+  mismatch the charge is -0.09 fC at ss and +0.09 fC at ff, and the samples
+  spread by about 0.1 fC. Tried, each with 10 samples at every corner on the
+  extracted core: the servo's input pair at four times the area (0.314 fC,
+  and the servo's margin fell to 48 degrees); steering switches of
+  4 um / 0.26 um (0.47 fC at ff) and 3 um / 0.2 um (0.38 fC at ff, from a
+  larger systematic part); P2 at 16 um / 0.25 um and at 12 um / 0.2 um
+  (0.311 and 0.318 fC); ``bit`` and ``bitb`` from both outputs of a flop
+  through equal buffers (systematic part 0.13 fC at ss). None cleared sample
+  6, whose charge does not follow the steering node's capacitance, so the
+  circuit is unchanged and the row stays open at 0.324 fC.
 
 Operating points that did not converge
   Trim codes, output levels and mismatch samples started from scratch failed to

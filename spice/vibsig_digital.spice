@@ -10,7 +10,9 @@ xgate clkin clk pdb vdd vss sg13g2_and2_1
 
 * logic reset, pd or pd delayed on its falling edge
 * the delay (about 0.3 us) holds the flops in reset until the switched supply is up. The
-* capacitor sits at vss in power-down, where neither it nor the resistor draws current.
+* capacitor sits at vss in power-down, where neither it nor the resistor draws current. The
+* buffer gives the slowly rising delay node a sharp edge, and live, the active-low reset of the
+* flops, comes from this always-on side so they stay reset while their supply comes up.
 xrdelay pdb pdd vss rhigh w=0.5u l=147u
 xcdelay vss pdd vss vss sg13_lv_nmos w=10u l=10u
 xsharp pdds pdd vdd vss sg13g2_buf_1

@@ -98,7 +98,7 @@ def main(argv=None):
     parser.add_argument("--file", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "modulator.txt"))
     parser.add_argument("--level", type=float, default=os.environ.get("SIGNOFF_LEVEL"))
     parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
-    parser.add_argument("--first-edge", type=float, default=60.5e-6, help="first counted rising edge, s")
+    parser.add_argument("--first-edge", type=float, default=30.5e-6, help="first counted rising edge, s")
     parser.add_argument("--cycles", type=int, default=256)
     args = parser.parse_args(argv)
     if args.level is None or args.vdd is None:
