@@ -14,9 +14,9 @@ vbk1 bk1 0 pulse(0 1 0.5005u 0.5n 1n 1n 0.5u)
 rbk1 bk1 0 1meg
 * Rising edge, where the comparator regenerates 3 ns (ff) to 27 ns (ss) after the edge:
 * a mark every 0.5 ns from 2 to 27.5 ns, then at 30, 40, 41 and 51 ns. The marks past 10 ns
-* are placed only at a supply below 1.15 V, which the ss corner's 1.08 V is. At 1.2 and 1.32 V
-* the comparator resolves within 6 ns (comp_check), and the late marks made up half of all
-* time points of a modulator run.
+* are placed only at a supply below 1.15 V, which the ss corner's 1.08 V is. At the tt and
+* ff corners, at 1.2 and 1.32 V, the comparator resolves within 6 ns (comp_check), and there
+* the late marks made up half of a modulator run's time points.
 .param late_marks={vdd < 1.15 ? 0.51u : 1}
 vbd2 bd2 0 pulse(0 1 0.502u 0.5n 0.5n 0.5n 1u)
 rbd2 bd2 0 1meg

@@ -6,7 +6,6 @@ ratio error before and after trim.
 """
 
 import os
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -70,9 +69,10 @@ def run_ngspice(folder, deck, name):
     """Run a deck in folder with the kit's start-up file; its output goes to NAME.log."""
     (folder / f"{name}.sp").write_text(deck)
 
-    # a bare run needs the kit's ngspice start-up file for its compiled models
+    # a bare run needs the kit's ngspice start-up file for its compiled models, and one
+    # thread, where ngspice would otherwise take two
     kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    shutil.copy(kit, folder / ".spiceinit")
+    (folder / ".spiceinit").write_text("set num_threads=1\n" + kit.read_text())
     env = dict(os.environ, PDK="ihp-sg13g2")
     result = subprocess.run(
         ["ngspice", "-b", f"{name}.sp"],

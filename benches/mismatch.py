@@ -58,11 +58,14 @@ def modulator_deck(folder, code, level):
 
 
 def main():
+    if "SIGNOFF_DIR" not in os.environ or "SIGNOFF_VDD" not in os.environ:
+        print("mismatch: run by signoff sim, which sets SIGNOFF_DIR and SIGNOFF_VDD", file=sys.stderr)
+        return 1
     folder = Path(os.environ["SIGNOFF_DIR"])
-    supply = float(os.environ["SIGNOFF_VDD"])
-    level = float(os.environ.get("SIGNOFF_LEVEL", "0.25"))
     trim = load_trim()
     try:
+        supply = float(os.environ["SIGNOFF_VDD"])
+        level = float(os.environ.get("SIGNOFF_LEVEL", "0.25"))
         _, figures = trim.search(folder, supply)
         code = figures["code"]
         trim.run_ngspice(folder, modulator_deck(folder, code, level), "modulator")

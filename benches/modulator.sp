@@ -34,11 +34,12 @@ xdut vdd 0 iin iref clk pd t0 t1 t2 t3 t4 bs ready vibsig
 * balanced at mid-rail, where noise would settle it on silicon
 .ic v(xdut.q)=0 v(xdut.qb)={vdd}
 
-* the macro starts in power-down, where the off mirror needs a shunt to find its dc point.
+* the macro starts in power-down, where the off mirror needs a shunt to find its dc point: 100
+* gohm, with which every mismatch sample at ss finds it (1 tohm left three of ten without one).
 * a charge tolerance of 10 fC, a truncation-error factor of 1 and the marks of clock_steps.inc
 * keep the step short while the comparator and the flip-flops switch (see that file)
 .include $ROOT/benches/clock_steps.inc
-.option method=gear reltol=1e-3 chgtol=1e-14 trtol=1 rshunt=1e12 klu
+.option method=gear reltol=1e-3 chgtol=1e-14 trtol=1 rshunt=1e11 klu
 .save v(bs) v(xdut.x1) v(xdut.x2) i(vdd)
 .tran 50n 287u
 
@@ -47,5 +48,7 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata modulator.txt v(bs) v(xdut.x1) v(xdut.x2) i(vdd)
+* time points and analysis time, for the run-time record
+rusage accept time
 .endc
 .end

@@ -1,7 +1,8 @@
 vibsig power-up: vdd ramped from zero, pd held high or low
 .param level=0.5 ramp=100u pdlow=0
 .include $ROOT/spice/vibsig.spice
-.include $ROOT/build/ctrl/vibsig_ctrl.spice
+* control logic as its rtl in icarus, as in wakeup
+.include $ROOT/benches/ctrl_cosim.inc
 
 * supply ramp, then pd released 10 us after the supply is in range, unless it is held low
 .param release={ramp+10u}
@@ -30,8 +31,10 @@ rt0 0 t0 1k
 cbs bs 0 50f
 xdut vdd 0 iin iref clk pd t0 t1 t2 t3 t4 bs ready vibsig
 
+* a node shunt of 100 gohm as in modulator, and a junction gmin of 10 ps: with pd low the run
+* stopped with "timestep too small" at the dac's pnp at 73.9 us (0.8 v supply) with the default 1 ps
 .include $ROOT/benches/clock_steps.inc
-.option method=gear reltol=1e-3 chgtol=1e-14 trtol=1 rshunt=1e12
+.option method=gear reltol=1e-3 chgtol=1e-14 trtol=1 rshunt=1e11 gmin=1e-11
 .save v(vdd) v(pd) v(xdut.x1) v(xdut.x2) v(ready) v(bs) v(xdut.rst) @n.xdut.xbias.xpdac.nsg13_lv_pmos[ids]
 .tran 20n {release+100u}
 

@@ -53,8 +53,8 @@ Findings
      - serious
      - The clock is gated at the input by the inverse of ``pd``. The logic
        will run as its kit-cell netlist in ``powerdown`` and ``wakeup``.
-     - ``powerdown`` at ff, 1.32 V and 85 C with the clock running. The
-       control logic itself is not built yet.
+     - ``powerdown`` at ff, 1.32 V and 85 C with the clock running and the
+       logic as its kit-cell netlist on its switched supply.
    * - 5
      - In power-down ``fb`` sat at the supply and the sensor drew its
        current from ``vdd`` through the second integrator.
@@ -76,7 +76,9 @@ Findings
        synchroniser.
      - minor
      - Asynchronous assertion and synchronised release.
-     - The control logic's Icarus bench, not built yet.
+     - ``tests/test_ctrl.py`` runs the RTL in Icarus and the kit-cell
+       netlist in ngspice through pulses shorter than a clock period. The
+       self-checking bench is not built yet.
    * - 8
      - An input above 2 uA rails x1 and ``iin`` collapses to a junction
        clamp, with about 26 us of recovery.
@@ -110,15 +112,17 @@ Findings
      - serious
      - ``dac_steer`` runs with 10 fixed-seed mismatch samples at every
        corner, and its largest magnitude is held below 0.3 fC.
-     - The project's row ``dac_steer_charge`` (largest 0.220 fC, schematic, in the CI run of revision 034f772). The model and the
-       whole-modulator mismatch run are not built yet.
+     - The project's row ``dac_steer_charge``, open at 0.324 fC on one
+       sample at ss with the extracted core (see the design failures); the
+       whole-modulator mismatch run (``make mismatch``). The model is not
+       built yet.
    * - S2
      - Powered up with ``pd`` low, the control logic's flops start in
        arbitrary states and ``ready`` can rise with the bias still off.
      - serious
      - ``pd`` must be held high until ``vdd`` is in range, as the pin table
        states.
-     - The control logic and its power-up bench are not built yet.
+     - ``make powerup`` (see the recorded runs).
    * - S3
      - The vertical PNP under the forward-biased cascode takes P2's source
        current to the substrate and follows Vsg(P2), which a MOS model alone
@@ -327,7 +331,8 @@ change was built.
      - The DAC's current was 2.5 % short when ``rst`` fell.
      - minor
      - The count stays at 8. ``wakeup`` prints the error at the release
-       (about -1.1 to -1.6 %), and the loop absorbs it.
+       (-1.1 to -2.4 % over the corners and levels), and the loop absorbs
+       it.
      - ``wakeup`` (``dac_error_pct``) at every corner and both levels.
    * - D4
      - The headroom table held the degeneration at 0.14 V at every corner
@@ -385,7 +390,7 @@ change was built.
    * - D12
      - After ``rst`` fell the integrators ran 1.5 us without feedback, and at
        87.5 % of full scale the loop took 34 us to recover (``wakeup`` at
-       tt).
+       tt). Found in the first runs of the built logic.
      - serious
      - The comparator's clock starts one edge earlier, so its first edge is
        the one that releases ``rst``, and ``fb`` follows the bit while the

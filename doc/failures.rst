@@ -94,10 +94,27 @@ Integrators running open for 1.5 us after their release
   then 9.3 us at both levels (the release of ``rst``).
 
 Wake-up of 24.9 us at ss, 1.08 V, -20 C and 87.5 %
-  After the release ``x1`` starts at ``vcm`` and drifts for some 12 us to
-  the mean it holds at 87.5 % of full scale, and it leaves the steady-state
-  band once more at 24.9 us. The other five cases wake within 9.3 to
-  12.5 us. Not mended yet; the row is open.
+  In reset the sensor's current flows through the first integrator's reset
+  switch, so ``x1`` starts above ``vcm`` by the input current times the
+  switch's resistance, and ``x2`` below it. With the switch at 0.3/2 um that
+  was 0.11 V and 0.054 V at ss, -20 C and 87.5 %; the loop then ran ten ones
+  in a row, ``x1`` left its steady-state band at 24.9 us, and the other five
+  cases woke within 9.3 to 12.5 us. Three attempts, each run as ``wakeup``
+  at the three corners and both levels on the extracted core:
+
+  1. The comparator's first edge releasing ``rst`` (above): 24.9 us at ss
+     and 87.5 %, the rest 9.3 to 12.5 us.
+  2. The switch at 0.6/2 um: ``x1`` starts 0.045 V above ``vcm`` and that
+     case wakes in 10.3 us, but at 12.5 % the loop now takes its first
+     pattern late, 15.1 us at tt and 19.8 us at ff.
+  3. The switch at 0.45/2 um (27 to 36 kOhm): every case within 16.1 us,
+     the longest at ss and 12.5 %. This is the circuit.
+
+  The loop's first lock to its pattern moves by several microseconds with
+  its starting point, and the wake-up row has less margin at 12.5 % than
+  the single figure suggests. In reset the first integrator's loop keeps
+  63.4 degrees at ff, 1.32 V and 85 C with the 0.45 um switch (64.2 with
+  0.3 um; the ``int1_loop`` deck with ``rst`` high, run outside CI).
 
 Kit-cell logic that stopped the wake-up transient
   With the logic as its kit-cell netlist, ngspice stopped with "timestep too

@@ -47,8 +47,11 @@ xcc comp vout cap_cmim w={sqrt(cc/1.5e-3)} l={sqrt(cc/1.5e-3)}
 xc1 vin vout cap_cmim w={sqrt(c1/1.5e-3)} l={sqrt(c1/1.5e-3)}
 
 * the reset switch is weak on purpose. A strong one hangs the sensor's 10 pF on the output and
-* leaves under 50 degrees of margin in reset at ff, while 40 to 55 kOhm still discharges c1 within 1 us
-xrst vout rst vin vss sg13_lv_nmos w=0.3u l=2u
+* leaves under 50 degrees of margin in reset at ff, while 27 to 36 kOhm still discharges c1 within 1 us.
+* in reset the sensor's current flows through it and sets where x1 starts: 0.3 um put x1 0.11 v above
+* vcm at 87.5 % and ss (wake-up 24.9 us), 0.6 um slowed 12.5 % at ff to 19.8 us, and 0.45 um wakes
+* the six wakeup cases within 16.1 us
+xrst vout rst vin vss sg13_lv_nmos w=0.45u l=2u
 
 * input clamp, returned to pdb so that in operation it sits at vgs = -vcm and leaks picoamperes
 xclamp vin pd pdb vss sg13_lv_nmos w=1u l=0.5u

@@ -102,7 +102,8 @@ def test_kit_cells_through_a_short_pulse(tmp_path):
     if not NETLIST.exists():
         pytest.fail(f"{NETLIST} is missing: run make build")
     kit = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2"
-    shutil.copy(kit / "libs.tech" / "ngspice" / ".spiceinit", tmp_path / ".spiceinit")
+    startup = (kit / "libs.tech" / "ngspice" / ".spiceinit").read_text()
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n" + startup)
     env = dict(os.environ, HOME=str(tmp_path), PDK="ihp-sg13g2")
     result = subprocess.run(
         ["ngspice", "-b", str(CASES / "ctrl_pulse.sp")],

@@ -3,7 +3,9 @@
 The deck writes `wrdata powerup.txt` with `wr_singlescale` and `wr_vecnames`,
 holding the supply, pd, a bias output's device current, x1, x2, ready, bs
 and the integrators' reset. The start is counted from pd's release, or,
-where pd stays low, from the supply reaching 95 % of its value.
+where pd stays low, from the supply reaching 95 % of its value. As in
+wakeup, the start lasts at least until the integrators' reset is released,
+because outputs held in reset sit inside their range already.
 """
 
 import argparse
@@ -38,11 +40,14 @@ def measure(table, vdd, window):
     start, released = start_time(table, vdd)
     _, times = wakeup.settle_times(table, vdd, window, release=start)
     time = table["time"]
+    # mid-rail of the supply as it ramps, for a reset that ends before the supply is in range
+    times["rst"] = wakeup.rst_release(time, table["rst"], table["vdd"])
 
     # ready must stay low until the logic has counted its cycles after the start
     early = (time < start + READY_CYCLES * bitstream.PERIOD - 0.5e-6) & (table["ready"] > vdd / 2)
     rising = np.nonzero((table["ready"][:-1] < vdd / 2) & (table["ready"][1:] >= vdd / 2))[0]
     return {
+        "t_rst_us": (times["rst"] - start) * 1e6,
         "t_wake_us": (max(times.values()) - start) * 1e6,
         "pd_released": int(released),
         "ready_early": int(np.any(early)),
@@ -60,7 +65,7 @@ def main(argv=None):
         print("powerup: the supply must be given", file=sys.stderr)
         return 1
     try:
-        table = bitstream.read_table(args.file, ["vdd", "pd", "ibias", "x1", "x2", "ready"])
+        table = bitstream.read_table(args.file, ["vdd", "pd", "ibias", "x1", "x2", "ready", "rst"])
         figures = measure(table, args.vdd, args.window)
     except (OSError, ValueError) as error:
         print(f"powerup: {error}", file=sys.stderr)

@@ -70,14 +70,23 @@ def settle_times(table, vdd, window, release=None):
     return release, times
 
 
-def dac_error(table, vdd, window):
-    """Release time of rst and the DAC current's error then, in percent of its final mean."""
-    time, rst, idac = table["time"], table["rst"], np.abs(table["idac"])
-    falls = np.nonzero((rst[:-1] >= vdd / 2) & (rst[1:] < vdd / 2))[0]
+def rst_release(time, rst, vdd):
+    """Time of rst's last fall through mid-rail, interpolated between samples.
+
+    vdd is the supply, a value or a wave beside rst for a supply that ramps.
+    """
+    above = rst - np.broadcast_to(np.asarray(vdd, dtype=float), rst.shape) / 2
+    falls = np.nonzero((above[:-1] >= 0) & (above[1:] < 0))[0]
     if falls.size == 0:
         raise ValueError("rst never falls through mid-rail")
     k = falls[-1]
-    release = float(time[k] + (rst[k] - vdd / 2) / (rst[k] - rst[k + 1]) * (time[k + 1] - time[k]))
+    return float(time[k] + above[k] / (above[k] - above[k + 1]) * (time[k + 1] - time[k]))
+
+
+def dac_error(table, vdd, window):
+    """Release time of rst and the DAC current's error then, in percent of its final mean."""
+    time, idac = table["time"], np.abs(table["idac"])
+    release = rst_release(time, table["rst"], vdd)
     final = time >= time[-1] - window / 2
     if release >= time[final][0]:
         raise ValueError("rst falls inside the final window")
