@@ -208,8 +208,11 @@ schematic.
      - A -6 dBFS sine through the transistors gave 84.5 dB at tt but
        77.7 dB at ff, with the excess error largest in the lowest bins.
      - serious
-     - See the loop notes.
-     - ``make sine`` at tt and ff.
+     - Not reproduced: in ``make sine`` the same circuit gives 82.2 dB at
+       ff, and the present one 84.5 dB at tt and 83.6 dB at ff, within
+       0.5 dB of the ideal loop at ff. The cause of 77.7 dB was not found
+       (see the loop notes).
+     - ``make sine`` at tt and ff, and at ff on the first circuit.
    * - C5
      - Wake-up took 50 to 62 us: the integrators left power-down with no
        reset time and the loop started overloaded.
@@ -331,7 +334,7 @@ change was built.
      - The DAC's current was 2.5 % short when ``rst`` fell.
      - minor
      - The count stays at 8. ``wakeup`` prints the error at the release
-       (-1.1 to -2.4 % over the corners and levels), and the loop absorbs
+       (-0.5 to -2.1 % over the corners and levels in CI), and the loop absorbs
        it.
      - ``wakeup`` (``dac_error_pct``) at every corner and both levels.
    * - D4

@@ -111,3 +111,56 @@ rppd best case, 1.08 V, 85 C).
 The model's pytest cases check a known answer (the sampled pulse response of
 ``k1 = 1, k2 = 2, k0 = 0.875`` at ``T/2`` is ``n + 1``) and the polarity of
 ``fb`` (the wrong sign runs away).
+
+Transistor loop
+---------------
+
+``make sine CORNER=...`` runs a -6 dBFS sine (1 uA plus 0.5 uA peak, in bin
+11 of 8192 counted cycles from 60.5 us) through the whole modulator on
+transistors: every analog block as its transistor netlist, the DAC core as
+extracted, the logic co-simulated, no noise sources. The SNDR is that of the
+sampled bitstream over 10 Hz to 3.9 kHz with a Blackman-Harris window. Each
+run took about two and a half hours of CPU time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - circuit, corner
+     - SNDR
+     - ``x1`` range
+     - ``x2`` range
+   * - revision 238a7d9, tt, 1.20 V, 27 C
+     - 84.5 dB
+     - 0.310 to 0.592 V
+     - 0.348 to 0.582 V
+   * - revision 238a7d9, ff, 1.32 V, 85 C
+     - 83.6 dB
+     - 0.324 to 0.673 V
+     - 0.300 to 0.734 V
+   * - revision 9615ded (the first circuit), ff, 1.32 V, 85 C
+     - 82.2 dB
+     - 0.323 to 0.670 V
+     - 0.302 to 0.736 V
+
+Revision 238a7d9 differs from the circuit on this page only in the first
+integrator's reset switch, which acts before the counted cycles. At ff the
+transistor loop is within 0.5 dB of the ideal-element loop (84.1 dB over
+65536 cycles, above), and at tt above it (83.5 dB); with 32 in-band bins a
+single run scatters by about a decibel.
+
+A review of the first circuit had read 77.7 dB at ff, with the excess error
+spread over the band and largest in its lowest bins, from a noiseless
+transient of its own. The same circuit gives 82.2 dB at ff in ``make sine``,
+so that figure was not reproduced here, and its cause, which lay in that
+run's set-up or in the circuit, was not found. Between the first circuit and
+238a7d9 only the DAC (degeneration, legs that always conduct, a four times
+larger boost amplifier) and the digital section changed; the integrators,
+the comparator and the bias are the same, and the 1.4 dB between the two ff
+runs lies within a run's scatter.
+
+With the input-referred noise of the ``noise`` bench (0.807 pA/rtHz at ff,
+0.721 at tt, 0.654 at ss, averaged over the band) the -6 dBFS sine's SNR is
+76.9, 77.9 and 78.7 dB, and with the SNDR above it comes to 76.1 dB at ff and
+77.1 dB at tt, against 74 dB. This is arithmetic on the two figures, not a
+run with noise; the sign-off row ``sndr`` is the model's, which is not built
+yet.

@@ -65,12 +65,18 @@ At -20 C the cascode's source-to-well forward bias reaches 0.351 V, which the
 The specification bounds it at hot and fast only, and the project's own row
 at 85 C, because cold its junction carries femtoamperes.
 
+Sine
+----
+
+``make sine`` at tt and ff is recorded with the loop's values, in the loop
+notes under "Transistor loop".
+
 Power-up
 --------
 
 ``make powerup`` ramps ``vdd`` from zero at ss, 1.08 V and -20 C, with the
 control logic as its RTL co-simulated and the input at 50 % of full scale,
-on the revision that carries this page. ``pd`` is high through the ramp and
+on revision 2d2b9ea. ``pd`` is high through the ramp and
 released 10 us after the supply's end, or held low throughout. Times are
 counted from the release of ``pd``, or, with ``pd`` held low, from the
 supply reaching 95 % of its value (at 95 us). ``t_wake`` is the time until
@@ -130,9 +136,9 @@ counted over 256 cycles from 30.5 us. The tt samples were run on revision
 238a7d9 with the deck's node shunt at 1 TOhm. At ss three samples (4, 9 and
 10) stopped there in the deck's initial operating point ("timestep too
 small" at the off mirror's nodes), so the shunt became 100 GOhm, with which
-all ten ss samples ran, on the revision before the first integrator's reset
-switch was widened. That switch acts only in reset, before the counted
-cycles.
+all ten ss samples ran, again on the circuit of revision 238a7d9. Since then
+only the first integrator's reset switch has changed, which acts in reset,
+before the counted cycles.
 
 Every sample held the density to 64 ones in 256 cycles (error 0).
 

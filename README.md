@@ -46,45 +46,44 @@ When `pd` falls the bias starts at once. The logic's reset ends some 0.3 us late
 | bias within 1 % | 0.4 to 0.7 us |
 | `rst` released, first comparator edge | 9.3 to 10.3 us |
 | `ready` | 13.3 to 14.3 us |
+| `x1` and `x2` within their steady-state range (the wake-up row) | 9.3 to 16.1 us |
+
+These are the `wakeup` and `bias_startup` runs of the CI run named under Results, at the three corners, with the input at 12.5 and 87.5 % of full scale for the wake-up; `ready` follows `rst` by four clock cycles by construction. At 12.5 % the loop's first lock to its pattern takes up to 6 us after the release, and that time moves by several microseconds with where the integrators start (see the design failures).
 
 `pd` must be high while `vdd` ramps up, and released once `vdd` is in range; the wake-up then runs as from power-down (9.5 us to the release of `rst` and the loop's settling, 13.5 us to `ready`, on a 100 us and a 1 ms ramp at ss and -20 C). There is no power-on reset. With `pd` held low through the ramp the logic leaves reset as soon as its flops work, `ready` rises at about 0.68 V with the bias still off, and the loop comes out of overload 24.5 us after the supply is in range: on that path `ready` says nothing. Those runs are `make powerup`, extracted core, recorded in [doc/records.rst](doc/records.rst).
 
 ## Results
 
-All figures are schematic: the blocks as hand-written transistor netlists, no
-layout drawn or extracted yet. They come from the CI run of `signoff run
-signoff/vibsig.toml` on revision 034f772 (tt 1.20 V 27 C, ss 1.08 V -20 C, ff
-1.32 V 85 C; 10 fixed-seed mismatch samples where the row asks for them),
-whose verdict was SIGNOFF OPEN: every unmet or unbuilt row is in
-`signoff/pending`. Worst value over the runs of each row.
+The extracted column comes from the CI run of `.ci/run` on revision 2d2b9ea (`signoff run` on `signoff/vibsig.toml` and `signoff/vibsig_dac_core.toml`; tt 1.20 V 27 C, ss 1.08 V -20 C, ff 1.32 V 85 C; 10 fixed-seed mismatch samples where the row asks for them). There the DAC core is its extracted netlist, from the layout drawn by `layout/vibsig_dac_core.py`, and every other block is its hand-written schematic. The schematic column is one `signoff sim --schematic` run of the DAC's benches, `wakeup` and `powerdown` on the same circuit (build/records/schematic); a blank cell was not run on the schematic. The verdicts were SIGNOFF OPEN for `vibsig`, every failed item being in `signoff/pending`, and SIGNOFF PASS for `vibsig_dac_core` (zero DRC errors in the kit's deck, an LVS match, `core_rout`). Worst value over the runs of each row; "where" is that of the extracted run.
 
-| row | limit | schematic | worst at | state |
-|---|---|---|---|---|
-| DAC output resistance, 0.30 to 0.60 V | at least 1 GOhm | 1.857 GOhm | ss, 1.08 V, 85 C | met |
-| P2 source-to-well forward bias | at most 0.3 V | 0.205 V | ff, 1.08 V | met |
-| mirror ratio error after trim | at most 0.3 % | 0.137 % | tt, sample 2 | met |
-| mirror ratio error before trim, 3 sigma | reported | -0.82 to +0.40 % | tt | stretch |
-| ones-density error, 12.5 / 50 / 87.5 % at tt | at most 0.02 | 0.0039 | tt, 87.5 % | met |
-| ones-density error, 25 / 50 / 75 % at each corner | at most 0.02 | 0.0039 | tt, 25 and 75 % | met |
-| active power at 50 % | at most 80 uW | 52.0 uW | tt | met |
-| input-referred noise, band average (.noise estimate) | at most 0.9 pA/rtHz | 1.112 pA/rtHz | ss | unmet |
-| wake-up from power-down release | at most 20 us | 62.1 us | ff, 12.5 % | unmet |
-| power-down current | at most 200 nA | 109.5 nA | ff, 1.32 V, 85 C | met |
-| first integrator phase margin | at least 60 deg | 65.6 deg | ff | met |
-| second integrator phase margin | at least 60 deg | 80.9 deg | ff | met |
-| gain-boost loop phase margin | at least 45 deg | 57.3 deg | ff | met |
-| bias start-up | at most 10 us | 0 us | all | met |
-| steering charge per rising step | at most 0.3 fC | 0.220 fC | ss, sample 7 | met (own row) |
-| SNDR, -6 dBFS sine, on the model | at least 74 dB | not built | | pending |
-| model against transistors, density at 25 % | within 0.01 | not built | | pending |
-| control logic rows | | not built | | pending |
-| DAC output resistance gain from the bulk drive | at least 1.2 times | not built | | stretch, pending |
+| row | limit | schematic | extracted | worst at | state |
+|---|---|---|---|---|---|
+| DAC output resistance, 0.30 to 0.60 V | at least 1 GOhm | 1.742 GOhm | 1.742 GOhm | ss, 1.08 V, 85 C | met |
+| drawn core's output resistance (`core_rout`, cascode drain over the same range) | at least 1 GOhm | | 1.478 GOhm | ss, 1.08 V, 85 C | met |
+| P2 source-to-well forward bias, ff | at most 0.3 V | 0.190 V | 0.190 V | ff, 1.08 V | met |
+| P2 source-to-well forward bias at 85 C, every process corner (own row) | at most 0.3 V | 0.273 V | 0.273 V | ss, 1.08 V, 85 C | met |
+| mirror ratio error after trim | at most 0.3 % | 0.131 % | 0.125 % | tt, sample 10 | met |
+| mirror ratio error before trim, 3 sigma | reported | -0.40 to +0.36 % | -0.59 to +0.42 % | tt | reported |
+| least trim step (own row) | at least 0.2 % | 0.246 % | 0.246 % | ss | met |
+| greatest trim step (own row) | at most 0.3 % | 0.284 % | 0.282 % | ff | met |
+| DAC output resistance gain from the bulk drive | at least 1.2 times | 0.49 | 0.47 | ff | stretch, missed |
+| input-referred noise, band average (.noise estimate) | at most 0.9 pA/rtHz | 0.808 pA/rtHz | 0.807 pA/rtHz | ff | met |
+| wake-up from power-down release | at most 20 us | 18.8 us (ff, 12.5 %) | 16.06 us | ss, 12.5 % | met |
+| power-down current | at most 200 nA | 183.7 nA | 183.5 nA | ff, 1.32 V, 85 C, 2 uA | met |
+| gain-boost loop phase margin | at least 45 deg | 60.8 deg | 58.8 deg | ff | met |
+| dump-node servo phase margin (own row) | at least 45 deg | 62.0 deg | 62.0 deg | ff | met |
+| steering charge per rising step (own row) | at most 0.3 fC | 0.249 fC | 0.324 fC | ss, sample 6 | unmet, pending |
+| ones-density error, 12.5 / 50 / 87.5 % at tt | at most 0.02 | | 0.0039 | tt, 50 % | met |
+| ones-density error, 25 / 50 / 75 % at each corner | at most 0.02 | | 0.0039 | tt, 50 % | met |
+| active power at 50 % | at most 80 uW | | 52.4 uW | tt | met |
+| first integrator phase margin | at least 60 deg | | 65.6 deg | ff | met |
+| second integrator phase margin | at least 60 deg | | 80.9 deg | ff | met |
+| bias start-up | at most 10 us | | 0 us | all | met |
+| SNDR, -6 dBFS sine, on the model | at least 74 dB | | not built | | pending |
+| model against transistors, density at 25 % | within 0.01 | | not built | | pending |
+| control logic's bench, reset test and flow | | | not built | | pending |
 
-The whole modulator held the 256-cycle ones density to within 1/256 of the
-input at every corner and level, with `x1` between 0.287 and 0.656 V and `x2`
-between 0.321 and 0.728 V. The ideal-element loop gives 81.5 to 85.3 dB SQNR
-over the corners and passive crossings (`make loop`; see [doc/loop.rst](doc/loop.rst)).
-Run times are in [doc/runtime.rst](doc/runtime.rst).
+The drawn DAC core covers 20,567 um2 (`signoff` figure `vibsig_dac_core.area_um2`); its layout is pictured in [doc/layout_core.png](doc/layout_core.png). The whole modulator held the 256-cycle ones density to within 1/256 of the input at every corner and level in that CI run. A -6 dBFS sine through the whole modulator on transistors, noiseless, gives 84.5 dB SNDR at tt and 83.6 dB at ff (`make sine`, extracted core, revision 238a7d9; [doc/loop.rst](doc/loop.rst)), and 10 mismatch samples at tt and at ss each held the density at 25 % of full scale at the code their own trim search picked ([doc/records.rst](doc/records.rst)). Run times are in [doc/runtime.rst](doc/runtime.rst), the DAC's design in [doc/dac.rst](doc/dac.rst) and the design failures in [doc/failures.rst](doc/failures.rst).
 
 ## Using it
 
@@ -104,7 +103,7 @@ Pass the tests (the command that CI runs): build (the logic's kit-cell netlist, 
 | `make rules` | measures latch-up rule LU.b and the wide-line spacing on the drawn core |
 | `make picture` | redraws `doc/layout_core.png` from the layout script |
 | `make loop` | the ideal-element loop at the corners and passive crossings |
-| `make sine CORNER=...` | a -6 dBFS sine through the whole modulator over 8192 counted cycles, about two CPU-hours |
+| `make sine CORNER=...` | a -6 dBFS sine through the whole modulator over 8192 counted cycles, about two and a half CPU-hours |
 | `make mismatch` | the whole modulator on 10 mismatch samples at tt and ss, each at the code its own trim search picks |
 | `make powerup` | power-up on a 100 us and a 1 ms ramp with `pd` high, and with `pd` low |
 | `make crossings` | each block's shortest bench at the crossings of the corners |
