@@ -223,9 +223,9 @@ schematic.
 Review of the corners-and-core plan
 -----------------------------------
 
-The plan for the corners, the control logic and the drawn core was read by
-one reviewer against the specification, the plan and the circuit, by hand
-calculation only.
+The plan for the corners, the control logic and the drawn core was read in
+one independent review against the specification, the plan and the circuit,
+by hand calculation only.
 
 .. list-table::
    :header-rows: 1
@@ -302,10 +302,10 @@ calculation only.
 Review of the changed plan
 --------------------------
 
-The control logic and the DAC's headroom split changed the plan. One reviewer,
-who had only the specification and the changed plan, worked cases through it
-with hand calculation and single-device runs of the kit's models before the
-change was built.
+The control logic and the DAC's headroom split changed the plan. Before the
+change was built, one independent review, given only the specification and
+the changed plan, worked cases through it with hand calculation and
+single-device runs of the kit's models.
 
 .. list-table::
    :header-rows: 1
