@@ -200,8 +200,8 @@ schematic.
        more than their share.
      - serious
      - Every leg is built from full units and always conducts, with its
-       drain steered to the output or to ``vss``. Steps 0.225 to 0.284 %
-       at the corners.
+       drain steered to the output or to ``vss``. Steps 0.246 to 0.282 %
+       at the corners (CI run of revision 2d2b9ea, extracted core).
      - ``dac_trim`` prints the least and greatest step; the project's rows
        ``trim_step_min`` and ``trim_step_max`` at every corner.
    * - C4

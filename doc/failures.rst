@@ -200,7 +200,9 @@ Trim legs that carried more than their share
   With 0.5, 0.25 and stacked 0.25 unit widths for the small legs, code 16 lay
   0.04 to 0.09 % below code 15 over the corners, and with half-size units in
   the stacks still 0.08 to 0.12 % above. Legs built from full units in series
-  give steps of 0.225 to 0.284 % at every corner.
+  give steps of 0.246 to 0.282 % at the three corners, and 0.180 to 0.302 %
+  over the 30 mismatch samples (``dac_trim`` in the CI run of revision
+  2d2b9ea, extracted core).
 
 Steering charge above 0.3 fC on one sample at ss
   The project's row holds the charge exchanged with ``iin`` per rising step
