@@ -21,7 +21,7 @@ xwiin iin 0 cparasitic c=25f
 
 * clock, and the pattern as the comparator would present it after each rising clock edge
 .param pattern=0 period=1u edge=2n
-.param start={4*period}
+.param start={2*period}
 .param repeat={pattern ? 2*period : 4*period}
 .param high={pattern ? period-edge : 2*period-edge}
 vclock clocksource 0 pulse(0 {vdd} {period/2} {edge} {edge} {period/2-edge} {period})
@@ -57,8 +57,8 @@ xint1 vdd 0 pd rst ibint vcm iin x1 vibsig_int1
 .nodeset v(xdut.nw)={vdd-0.52}
 
 * bit first rises one period after start; one 1100 period settles the loop, then
-* eight cycles are counted from the middle of a low cycle
-.param settle=1 counted=2
+* four cycles are counted from the middle of a low cycle
+.param settle=1 counted=1
 .csparam window_start={start+period/2+4*period*settle}
 .csparam window_stop={start+period/2+4*period*(settle+counted)}
 .csparam steps={counted}
