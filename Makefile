@@ -9,7 +9,7 @@ EXTRACTED := build/extracted/vibsig_dac_core
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 RECORDS := benches/records.toml
 
-.PHONY: all build layout rules picture test signoff ci modulator loop sine powerup mismatch crossings clean
+.PHONY: all build layout rules picture test signoff ci modulator loop sine powerup mismatch crossings trim overload plots logic clean
 .DELETE_ON_ERROR:
 
 all: build
@@ -75,6 +75,25 @@ powerup: build
 		--out build/records/powerup
 	signoff sim $(RECORDS) powerup --corner ss_1p08V_m20C --at pdlow=1 -D run=powerup-pdlow \
 		--out build/records/powerup-pdlow
+
+# the trim script on the whole modulator at tt, beside the sign-off trim search at the same corner
+trim: build
+	signoff sim $(RECORDS) dac_trim trim --corner tt_1p20V_27C --samples 0 -j 1 -D run=trim \
+		--out build/records/trim
+
+# an input step above full scale and back, at one corner
+overload: build
+	signoff sim $(RECORDS) overload --corner $(CORNER) -D run=overload-$(CORNER) \
+		--out build/records/overload-$(CORNER)
+
+# the datasheet's curves in doc/, from runs of their own in build/records/plots
+plots: build
+	$(PYTHON) doc/plots.py
+
+# the control logic's bench, reset test and flow, outside signoff
+logic: build
+	$(PYTHON) benches/logic.py
+	$(PYTHON) benches/logic_flow.py
 
 CROSSINGS := ss_1p08V_m20C,ff_1p08V_85C,ff_1p32V_85C_passives_wcs,ss_1p08V_m20C_passives_bcs
 crossings: build

@@ -12,9 +12,11 @@ import sys
 from dataclasses import replace
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from vibsig import fit, model  # noqa: E402
+from vibsig import fit, loop, model  # noqa: E402
 
 JITTER = 50e-12
 JITTER_STEPS = {"200ps": 200e-12, "1ns": 1e-9}
@@ -22,6 +24,16 @@ JITTER_STEPS = {"200ps": 200e-12, "1ns": 1e-9}
 # the stimulus of the transistor loop's sine bench: bin 11 of 8192 cycles counted from the rising
 # edge at 60.5 us, 48 cycles after the release of rst
 SINE_BENCH = {"length": 8192, "tone_bin": 11, "settle": 48}
+
+
+def write_spectrum(path, bits):
+    """Windowed spectrum of the bitstream in dB of a full-scale sine, for the datasheet's curve."""
+    window = loop.blackman_harris(len(bits))
+    spectrum = np.abs(np.fft.rfft((bits - np.mean(bits)) * window))
+    full_scale = 0.5 * np.sum(window) / 2
+    freq = np.fft.rfftfreq(len(bits), model.PERIOD)
+    power = 20 * np.log10(np.maximum(spectrum, 1e-300) / full_scale)
+    np.savetxt(path, np.column_stack([freq[1:], power[1:]]), fmt="%.9g")
 
 
 def main(argv=None):
@@ -41,6 +53,7 @@ def main(argv=None):
     except (OSError, ValueError, RuntimeError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
+    write_spectrum(corner.folder / "model_spectrum.txt", run.bits)
     print(f"sndr_db = {sndr:.2f}")
     print(f"sndr_noiseless_db = {quiet:.2f}")
     print(f"sndr_sine_bench_db = {transient:.2f}")

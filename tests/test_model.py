@@ -208,3 +208,15 @@ def test_match_counts_the_cycles_of_the_modulator_window():
     finally:
         model.density = original
     assert seen == {"level": 0.25, "cycles": 256, "settle": 19}
+
+
+def test_spectrum_reads_a_minus_6_dbfs_tone_at_its_bin(tmp_path):
+    bench = load("model")
+    length, tone = 1 << 13, 11
+    run = loop.simulate(loop.Loop().at(TT), loop.sine_input(length, tone, length))
+    path = tmp_path / "spectrum.txt"
+    bench.write_spectrum(path, run.bits)
+    freq, power = np.loadtxt(path, unpack=True)
+    peak = int(np.argmax(power))
+    assert freq[peak] == pytest.approx(tone / (length * model.PERIOD))
+    assert power[peak] == pytest.approx(-6.0, abs=0.5)
