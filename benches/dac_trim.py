@@ -6,13 +6,12 @@ ratio error before and after trim.
 """
 
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from vibsig import ratio  # noqa: E402
+from vibsig import decks, ratio  # noqa: E402
 
 DECK = """dac mirror ratio over the trim codes
 .include {header}
@@ -65,24 +64,6 @@ def code_steps(supply):
     return "\n".join(lines)
 
 
-def run_ngspice(folder, deck, name):
-    """Run a deck in folder with the kit's start-up file; its output goes to NAME.log."""
-    (folder / f"{name}.sp").write_text(deck)
-
-    # a bare run needs the kit's ngspice start-up file for its compiled models, and one
-    # thread, where ngspice would otherwise take two
-    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    (folder / ".spiceinit").write_text("set num_threads=1\n" + kit.read_text())
-    env = dict(os.environ, PDK="ihp-sg13g2")
-    result = subprocess.run(
-        ["ngspice", "-b", f"{name}.sp"],
-        cwd=folder, env=env, capture_output=True, text=True,
-    )
-    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise RuntimeError(f"ngspice exited with {result.returncode}, see {folder / (name + '.log')}")
-
-
 def search(folder, supply):
     """Output currents at the 32 codes on this sample, and the trim figures."""
     deck = DECK.format(
@@ -91,7 +72,7 @@ def search(folder, supply):
         netlist=os.environ["SIGNOFF_NETLIST"],
         steps=code_steps(supply),
     )
-    run_ngspice(folder, deck, "dac_trim")
+    decks.run_ngspice(folder, deck, "dac_trim")
     currents = ratio.read_currents(folder / "dac_trim.txt")
     return currents, ratio.summary(ratio.ratios(currents))
 

@@ -16,7 +16,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from vibsig import bitstream, fit, model  # noqa: E402
+from vibsig import bitstream, decks, fit, model  # noqa: E402
 
 LEVEL = 0.25
 CODE = 16
@@ -62,7 +62,7 @@ def main():
         mismatch = load_mismatch_bench()
         folder = corner.folder / "modulator"
         folder.mkdir(parents=True, exist_ok=True)
-        fit.run_ngspice(folder, mismatch.modulator_deck(folder, CODE, LEVEL), "modulator")
+        decks.run_ngspice(folder, mismatch.modulator_deck(folder, CODE, LEVEL), "modulator")
         path = folder / "modulator.txt"
         check_release(bitstream.read_table(path, ["bs", "x1", "x2"]))
         transistors = bitstream.measure(path, LEVEL, corner.vdd, FIRST_COUNTED, CYCLES)["density"]

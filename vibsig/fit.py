@@ -12,18 +12,17 @@ import importlib.util
 import math
 import os
 import re
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from vibsig import comparator, loop, noise, ota_loop, ratio, rout, startup, steer
+from vibsig import comparator, decks, loop, noise, ota_loop, ratio, rout, startup, steer
+from vibsig.decks import run_ngspice
 from vibsig.model import Amplifier, Comparator, NoiseSpectrum, Parameters
 
-ROOT = Path(__file__).resolve().parent.parent
-BENCHES = ROOT / "benches"
+BENCHES = decks.ROOT / "benches"
 STEER_SAMPLES = 10
 STEER_WORKERS = 3
 
@@ -31,10 +30,6 @@ STEER_WORKERS = 3
 RANGE_DROP_DB = 20.0
 
 _LIB = re.compile(r"^(\.lib\s+\S+\s+)(mos_\w+|res_\w+|cap_\w+|hbt_\w+)\s*$")
-
-
-def kit_file(*parts):
-    return Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2" / Path(*parts)
 
 
 @dataclass
@@ -99,27 +94,8 @@ def compose(deck, header, netlist, replacements=()):
         if old not in body:
             raise ValueError(f"{deck} no longer contains {old!r}")
         body = body.replace(old, new)
-    body = body.replace("$ROOT", str(ROOT))
-    stdcell = kit_file("libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
-    return f"{title}\n.include {header}\n.include {netlist}\n.include {stdcell}\n{body}"
-
-
-def run_ngspice(folder, text, name):
-    """Run a deck in a folder of its own; its output goes to NAME.log."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / f"{name}.sp").write_text(text)
-
-    # a bare run needs the kit's start-up file for its compiled models, and one thread
-    startup_file = kit_file("libs.tech", "ngspice", ".spiceinit")
-    (folder / ".spiceinit").write_text("set num_threads=1\n" + startup_file.read_text())
-    env = dict(os.environ, PDK="ihp-sg13g2", HOME=str(folder))
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=env,
-                            capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0 or re.search(r"^\s*Error", log, re.MULTILINE | re.IGNORECASE):
-        raise RuntimeError(f"ngspice failed on {name}, see {folder / (name + '.log')}")
-    return log
+    body = body.replace("$ROOT", str(decks.ROOT))
+    return f"{title}\n.include {header}\n.include {netlist}\n{decks.stdcell_include()}{body}"
 
 
 def echoed(log, name):

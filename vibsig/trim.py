@@ -21,7 +21,7 @@ from pathlib import Path
 
 import numpy as np
 
-from vibsig import bitstream
+from vibsig import bitstream, decks
 from vibsig.loop import FULL_SCALE, simulate
 from vibsig.ratio import CODES, NOMINAL_CODE
 
@@ -253,23 +253,15 @@ class SpiceSource(Source):
                   f"settle={self.settle} first={self.first_edge:.9g}")
         body = self.PARAMS.sub(params, body)
 
-        # d_cosim does not load the compiled rtl from a long absolute path, so each run folder
-        # links it and includes its own copy of the co-simulation file
-        body = body.replace("$ROOT/benches/ctrl_cosim.inc", "ctrl_cosim.inc").replace("$ROOT", str(ROOT))
-        stdcell = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice"
-        includes = (f".include {self.header}\n.include {self.netlist}\n"
-                    f".include {stdcell / 'sg13g2_stdcell.spice'}\n")
+        body = decks.local_cosim(body)
+        includes = f".include {self.header}\n.include {self.netlist}\n{decks.stdcell_include()}"
         return f"{title} at trim code {code}\n{includes}{body}"
 
     def _prepare(self, folder):
-        folder.mkdir(parents=True, exist_ok=True)
-        link = folder / "vibsig_ctrl.vvp"
-        if not link.exists():
-            link.symlink_to(ROOT / "build" / "ctrl" / "vibsig_ctrl.vvp")
-        text = (ROOT / "benches" / "ctrl_cosim.inc").read_text()
-        if "$ROOT/build/ctrl/vibsig_ctrl.vvp" not in text:
-            raise TrimError("the co-simulation include no longer names the compiled rtl where the trim run links it")
-        (folder / "ctrl_cosim.inc").write_text(text.replace("$ROOT/build/ctrl/vibsig_ctrl.vvp", "./vibsig_ctrl.vvp"))
+        try:
+            decks.link_cosim(folder)
+        except ValueError as error:
+            raise TrimError(str(error)) from None
 
         # a bare run needs the kit's start-up file for its compiled models
         kit = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
