@@ -7,8 +7,8 @@ the transient has neither.
 """
 
 import importlib.util
-import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -55,18 +55,27 @@ def model_density(params, level=LEVEL):
     return value
 
 
+def transistor_density(corner, mismatch):
+    folder = corner.folder / "modulator"
+    folder.mkdir(parents=True, exist_ok=True)
+    decks.run_ngspice(folder, mismatch.modulator_deck(folder, CODE, LEVEL), "modulator")
+    path = folder / "modulator.txt"
+    check_release(bitstream.read_table(path, ["bs", "x1", "x2"]))
+    return bitstream.measure(path, LEVEL, corner.vdd, FIRST_COUNTED, CYCLES)["density"]
+
+
 def main():
     report = lambda text: print(f"model_match: {text}", file=sys.stderr)
     try:
         corner = fit.Corner.from_environment()
         mismatch = load_mismatch_bench()
-        folder = corner.folder / "modulator"
-        folder.mkdir(parents=True, exist_ok=True)
-        decks.run_ngspice(folder, mismatch.modulator_deck(folder, CODE, LEVEL), "modulator")
-        path = folder / "modulator.txt"
-        check_release(bitstream.read_table(path, ["bs", "x1", "x2"]))
-        transistors = bitstream.measure(path, LEVEL, corner.vdd, FIRST_COUNTED, CYCLES)["density"]
-        params = fit.fit(corner, jitter=0.0, report=report)
+
+        # the transient and the block runs share nothing, so they run side by side
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            transient = pool.submit(transistor_density, corner, mismatch)
+            blocks = pool.submit(fit.fit, corner, 0.0, report=report)
+            transistors = transient.result()
+            params = blocks.result()
         modelled = model_density(params)
     except (OSError, ValueError, RuntimeError) as error:
         print(f"model_match: {error}", file=sys.stderr)

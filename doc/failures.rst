@@ -292,3 +292,24 @@ Comparator offset from kickback
 Comparator repeating its last decision at ff
   With the latch input on the upper device of the NAND stack, the latch's load
   depended on q. Moving it to the lower device fixed it.
+
+Model, trim and records
+-----------------------
+
+Model comparison aligned to the wrong release
+  ``model_match`` first started the model's 19 settling cycles from a release
+  of ``rst`` at 12.5 us, as in an older modulator run, while the circuit now
+  releases it at 11.5 us. The bench's own check of ``x1`` around the release
+  stopped that run at tt. The release edge is now 11.5 us, and the check stays.
+
+Trim density that could not tell neighbouring codes apart
+  A plain count of 256 bits at 25 and 75 % read 0.250000 and 0.753906 at both
+  code 15 and code 16 on transistors at tt, which gives -0.775 % for both.
+  The triangular window separates them (-0.266 % and -0.024 %, ``make trim``).
+
+Overload recovery read as never settled
+  At half scale the loop's pattern alternates between a narrow and a wide
+  swing of ``x1`` every 20 to 40 us, so a band taken from the last 30 us
+  rejected the wide swing at tt. The band is now taken from the last 40 us of
+  an 80 us final window, and the recovery time does not change between final
+  windows of 60, 80 and 100 us.

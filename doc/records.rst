@@ -251,3 +251,89 @@ Every sample held the density to 64 ones in 256 cycles (error 0).
      - 0.283 to 0.459 V
      - 0.371 to 0.494 V
 
+
+Overload recovery
+-----------------
+
+``make overload CORNER=...`` holds the input at 1 uA, steps it to 2.2 uA
+(110 % of full scale) at 30 us with 200 ns edges for 200 us, and returns it to
+1 uA. ``vibsig/overload.py`` takes the recovery from the input's return until
+``x1`` and ``x2`` are back inside the band that each keeps over the last
+40 us of an 80 us final window, and stay there, with the ones density over
+that window within 0.05 of the input. The runs used the circuit of revision
+7c8188b with ``benches/overload.sp`` as committed in revision 385b457, one
+run per corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - recovery
+     - ``x1`` back / ``x2`` back
+     - ``x1`` during the overload
+     - ``iin`` during the overload
+   * - tt, 1.20 V, 27 C
+     - 57.2 us
+     - 57.2 / 48.8 us
+     - 0.515 to 1.193 V
+     - 0.450 down to -0.179 V
+   * - ss, 1.08 V, -20 C
+     - 57.3 us
+     - 57.3 / 53.1 us
+     - 0.412 to 1.074 V
+     - 0.408 down to -0.266 V
+   * - ff, 1.32 V, 85 C
+     - 47.1 us
+     - 47.1 / 44.4 us
+     - 0.442 to 1.311 V
+     - 0.497 down to -0.082 V
+
+While the input is above full scale ``x1`` rails and the pin falls below
+``vss`` until the devices on it conduct the excess. At tt the pin takes about
+16 us to climb back to ``vcm`` after the return, ``x1`` about 15 us to slew off
+its rail, and the loop then locks again. The figure holds for a return to
+half scale after an overload long enough for the pin to reach its lowest
+level, which is the longest case in the overload's length (a tt run of 80 us
+at 2.2 uA gave 31.0 us). A return close to full scale will take longer,
+because ``x1`` leaves its rail at (2 uA - Iin)/C1, and was not run.
+
+Trim on the whole modulator
+---------------------------
+
+``make trim`` runs the trim script (``python3 -m vibsig.trim spice``) on the
+whole modulator at tt, 1.20 V and 27 C, without mismatch, beside the
+sign-off trim search ``dac_trim`` at the same corner, on revision 385b457.
+Each code is one transient (``benches/trim.sp``): 256 counted cycles at 25 %
+of full scale from 30.5 us, a step to 75 %, 20 cycles dropped, and 256
+counted cycles at 75 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - code
+     - density at 25 %
+     - density at 75 %
+     - ratio error, trim script
+     - ratio error, ``dac_trim`` (DC)
+   * - 15
+     - 0.250969
+     - 0.752301
+     - -0.266 %
+     - -0.272 %
+   * - 16
+     - 0.250242
+     - 0.750363
+     - -0.024 %
+     - -0.016 %
+   * - 17
+     - 0.249697
+     - 0.748425
+     - +0.255 %
+     - +0.237 %
+
+The script predicted code 16 from its first reading and kept it after
+measuring both neighbours, the code that ``dac_trim`` picks. The three
+transients took 1950 s of CPU time, about 1.1 CPU-seconds per simulated
+microsecond. The two methods agree to 0.02 %, which is within what the
+window resolves in 256 cycles on the model (about 0.04 % in gain), so this
+run says nothing about a dynamic part of the gain error.

@@ -94,3 +94,24 @@ def test_bad_step_count_fails(tmp_path):
     write_runs(tmp_path, 0.5e-15)
     (tmp_path / steer.WINDOW_FILE).write_text("1 4.5e-6 1.25e-5 0\n")
     assert steer.main([str(tmp_path)]) == 1
+
+
+def test_repeated_breakpoint_keeps_the_charge(tmp_path):
+    write_runs(tmp_path, 0.5e-15)
+    reference, _ = steer.measure(tmp_path)
+    path = tmp_path / steer.PATTERN_FILES[1]
+    data = np.loadtxt(path)
+    row = len(data) // 2
+    np.savetxt(path, np.insert(data, row, data[row], axis=0))
+    charge, _ = steer.measure(tmp_path)
+    assert charge == pytest.approx(reference, rel=1e-9)
+    assert charge == pytest.approx(0.5e-15, rel=0.01)
+
+
+def test_time_running_back_fails(tmp_path):
+    write_runs(tmp_path, 0.5e-15)
+    path = tmp_path / steer.PATTERN_FILES[1]
+    data = np.loadtxt(path)
+    data[[3, 4]] = data[[4, 3]]
+    np.savetxt(path, data)
+    assert steer.main([str(tmp_path)]) == 1

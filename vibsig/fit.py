@@ -24,7 +24,7 @@ from vibsig.model import Amplifier, Comparator, NoiseSpectrum, Parameters
 
 BENCHES = decks.ROOT / "benches"
 STEER_SAMPLES = 10
-STEER_WORKERS = 3
+STEER_WORKERS = 4
 
 # range of an amplifier: where its incremental gain stays within this of the gain at vcm
 RANGE_DROP_DB = 20.0

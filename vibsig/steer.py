@@ -26,9 +26,13 @@ def read_current(path):
     time, current = data[:, 0], data[:, 1]
     if not np.all(np.isfinite(data)):
         raise ValueError(f"{path}: values are not finite")
-    if not np.all(np.diff(time) > 0):
+    step = np.diff(time)
+    if np.any(step < 0) or time[-1] <= time[0]:
         raise ValueError(f"{path}: time does not rise")
-    return time, current
+
+    # ngspice can write a breakpoint twice when it cuts a step there; the later row holds
+    keep = np.append(step > 0, True)
+    return time[keep], current[keep]
 
 
 def read_window(path):
