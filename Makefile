@@ -54,7 +54,9 @@ signoff: build
 	@echo "open items (signoff/pending):"; cat signoff/pending
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
-ci: test signoff
+# pytest runs beside signoff, which keeps to its own folders under build/signoff
+ci: build rules
+	$(MAKE) --no-print-directory -j2 test signoff
 
 modulator: build
 	signoff sim signoff/vibsig.toml modulator --corner $(CORNER) --at level=$(LEVEL)

@@ -63,7 +63,7 @@ xint1 vdd 0 pd rst ibint vcm iin x1 vibsig_int1
 .csparam window_stop={start+period/2+4*period*(settle+counted)}
 .csparam steps={counted}
 
-.option method=gear reltol=1e-4 chgtol=1e-16 trtol=1
+.option method=gear reltol=1e-4 chgtol=1e-16 trtol=1 klu
 .save i(vsense)
 .include $ROOT/benches/dac_steer_measure.inc
 .end

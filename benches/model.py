@@ -3,7 +3,8 @@
 Runs the blocks' decks at the corner (vibsig.fit), then the model over 65536
 counted cycles of a -6 dBFS sine with the blocks' noise and the clock's
 jitter, the same without noise and jitter, the noiseless model on the
-stimulus of the transistor loop's sine bench, and the SNDR at larger jitter.
+stimulus of the transistor loop's sine bench (power mean, least and greatest
+over 24 phases of the sine), and the SNDR at larger jitter.
 """
 
 import argparse
@@ -47,7 +48,7 @@ def main(argv=None):
         params = fit.fit(corner, args.jitter, report=report)
         sndr, run = model.sine_sndr(params, length=args.cycles)
         quiet, _ = model.sine_sndr(params.quiet(), length=args.cycles)
-        transient, _ = model.sine_sndr(params.quiet(), **SINE_BENCH)
+        transient = model.phase_spread(params.quiet(), **SINE_BENCH)
         sensitivity = {name: model.sine_sndr(replace(params, jitter=value), length=args.cycles)[0]
                        for name, value in JITTER_STEPS.items()}
     except (OSError, ValueError, RuntimeError) as error:
@@ -56,7 +57,9 @@ def main(argv=None):
     write_spectrum(corner.folder / "model_spectrum.txt", run.bits)
     print(f"sndr_db = {sndr:.2f}")
     print(f"sndr_noiseless_db = {quiet:.2f}")
-    print(f"sndr_sine_bench_db = {transient:.2f}")
+    print(f"sndr_sine_bench_db = {transient[0]:.2f}")
+    print(f"sndr_sine_bench_min_db = {transient[1]:.2f}")
+    print(f"sndr_sine_bench_max_db = {transient[2]:.2f}")
     for name, value in sensitivity.items():
         print(f"sndr_jitter_{name}_db = {value:.2f}")
     print(f"x1_min_v = {run.x1_range[0]:.4f}")

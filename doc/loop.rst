@@ -162,5 +162,5 @@ With the input-referred noise of the ``noise`` bench (0.807 pA/rtHz at ff,
 0.721 at tt, 0.654 at ss, averaged over the band) the -6 dBFS sine's SNR is
 76.9, 77.9 and 78.7 dB, and with the SNDR above it comes to 76.1 dB at ff and
 77.1 dB at tt, against 74 dB. This is arithmetic on the two figures, not a
-run with noise; the sign-off row ``sndr`` is the model's, which is not built
-yet.
+run with noise. The sign-off row ``sndr`` is the model's, which runs the noise
+in time with the DAC's share gated by the bit (the model notes).

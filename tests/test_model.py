@@ -220,3 +220,12 @@ def test_spectrum_reads_a_minus_6_dbfs_tone_at_its_bin(tmp_path):
     peak = int(np.argmax(power))
     assert freq[peak] == pytest.approx(tone / (length * model.PERIOD))
     assert power[peak] == pytest.approx(-6.0, abs=0.5)
+
+
+def test_phase_spread_brackets_its_power_mean():
+    mean, low, high = model.phase_spread(ideal_parameters(), phases=4, length=1 << 12, tone_bin=11, settle=48)
+    single = [model.sine_sndr(ideal_parameters(), length=1 << 12, tone_bin=11, settle=48,
+                              phase=2 * math.pi * k / 4)[0] for k in range(4)]
+    assert low == pytest.approx(min(single)) and high == pytest.approx(max(single))
+    assert mean == pytest.approx(-10 * math.log10(np.mean(10 ** (-np.array(single) / 10))))
+    assert low <= mean <= high

@@ -24,7 +24,7 @@ from vibsig.model import Amplifier, Comparator, NoiseSpectrum, Parameters
 
 BENCHES = decks.ROOT / "benches"
 STEER_SAMPLES = 10
-STEER_WORKERS = 4
+WORKERS = 4
 
 # range of an amplifier: where its incremental gain stays within this of the gain at vcm
 RANGE_DROP_DB = 20.0
@@ -123,25 +123,14 @@ def load_trim_bench():
     return module
 
 
-def steering_charge(corner, samples=STEER_SAMPLES, workers=STEER_WORKERS):
-    """Signed charge per rising step of the sample with the largest magnitude, and all samples.
-
-    The samples run a few at a time, each ngspice on one thread in a folder of its own, so
-    that a planted fault's rerun of this bench at three corners does not take ten runs' time.
-    """
-    base = corner.header.read_text()
-
-    def sample(seed):
-        folder = corner.folder / f"dac_steer_sample_{seed}"
-        folder.mkdir(parents=True, exist_ok=True)
-        header = folder / "header.spice"
-        header.write_text(mismatch_header(base, seed))
-        run_ngspice(folder, compose("dac_steer.sp", header, corner.netlist), "dac_steer")
-        return steer.measure(str(folder))[0]
-
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        charges = np.array(list(pool.map(sample, range(1, samples + 1))))
-    return float(charges[np.argmax(np.abs(charges))]), charges
+def steer_sample(corner, base, seed):
+    """Signed charge per rising step of one mismatch sample."""
+    folder = corner.folder / f"dac_steer_sample_{seed}"
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(mismatch_header(base, seed))
+    run_ngspice(folder, compose("dac_steer.sp", header, corner.netlist), "dac_steer")
+    return steer.measure(str(folder))[0]
 
 
 def noise_spectrum(corner):
@@ -198,29 +187,44 @@ def level_error(corner):
     return echoed(log, "level_swing_error_pct") / 100
 
 
-def fit(corner, jitter, steer_samples=STEER_SAMPLES, report=None):
-    """Parameters of the model at a corner from its block runs."""
+def amplifier_run(corner, deck):
+    folder = corner.folder / deck
+    run_ngspice(folder, compose(f"{deck}.sp", corner.header, corner.netlist), deck)
+    return amplifier(folder)
+
+
+def fit(corner, jitter, steer_samples=STEER_SAMPLES, report=None, workers=WORKERS):
+    """Parameters of the model at a corner from its block runs.
+
+    The runs share nothing, so they go a few at a time, each ngspice on one thread in a folder
+    of its own, longest first; a planted fault reruns this at three corners.
+    """
     say = report or (lambda text: None)
-    amplifiers = []
-    for deck in ("int1_loop", "int2_loop"):
-        folder = corner.folder / deck
-        run_ngspice(folder, compose(f"{deck}.sp", corner.header, corner.netlist), deck)
-        amplifiers.append(amplifier(folder))
-        say(f"{deck}: gain {amplifiers[-1].gain_db:.1f} dB, range {amplifiers[-1].low:.3f} "
-            f"to {amplifiers[-1].high:.3f} V")
-    error = trimmed_ratio_error(corner)
+    base = corner.header.read_text()
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        samples = [pool.submit(steer_sample, corner, base, seed) for seed in range(1, steer_samples + 1)]
+        decision = pool.submit(comparator_figures, corner)
+        error = pool.submit(trimmed_ratio_error, corner)
+        amplifiers = [pool.submit(amplifier_run, corner, deck) for deck in ("int1_loop", "int2_loop")]
+        conductance = pool.submit(output_conductance, corner)
+        spectrum = pool.submit(noise_spectrum, corner)
+        level = pool.submit(level_error, corner)
+
+        amplifiers = [future.result() for future in amplifiers]
+        charges = np.array([future.result() for future in samples])
+        decision, error, conductance = decision.result(), error.result(), conductance.result()
+        spectrum, level = spectrum.result(), level.result()
+
+    charge = float(charges[np.argmax(np.abs(charges))])
+    for deck, ota in zip(("int1_loop", "int2_loop"), amplifiers):
+        say(f"{deck}: gain {ota.gain_db:.1f} dB, range {ota.low:.3f} to {ota.high:.3f} V")
     say(f"dac_trim: ratio error after trim {error * 100:+.4f} %")
-    conductance = output_conductance(corner)
     say(f"dac_rout: output resistance at vcm {1e-9 / conductance:.4g} GOhm")
-    charge, charges = steering_charge(corner, steer_samples)
     say(f"dac_steer: charge per rising step {', '.join(f'{q * 1e15:+.3f}' for q in charges)} fC")
-    spectrum = noise_spectrum(corner)
     say(f"noise: band average {noise.band_average(spectrum.freq, spectrum.total) * 1e12:.4g} pA/rtHz, "
         f"DAC share {noise.band_average(spectrum.freq, spectrum.dac) * 1e12:.4g} pA/rtHz")
-    decision = comparator_figures(corner)
     say(f"comp_check: offset {decision.offset * 1e3:+.3f} mV, tau {decision.tau * 1e9:.3g} ns, "
         f"not ready below {decision.metastable_input:.3g} V")
-    level = level_error(corner)
     say(f"int2_level: swing error {level * 100:+.3f} %")
     return Parameters(
         loop=loop.Loop().at(corner.condition()),

@@ -303,10 +303,10 @@ def sqnr_db(bits, tone_bin, leakage_bins=4):
     return 10 * math.log10(signal / noise)
 
 
-def sine_input(cycles, tone_bin, length, amplitude_dbfs=-6.0):
+def sine_input(cycles, tone_bin, length, amplitude_dbfs=-6.0, phase=0.0):
     n = np.arange(cycles)
     amplitude = 0.5 * FULL_SCALE * 10 ** (amplitude_dbfs / 20)
-    return 0.5 * FULL_SCALE + amplitude * np.sin(2 * np.pi * tone_bin * n / length)
+    return 0.5 * FULL_SCALE + amplitude * np.sin(2 * np.pi * tone_bin * n / length + phase)
 
 
 @dataclass

@@ -246,9 +246,9 @@ def simulate(params, iin, settle=0, seed=1):
     return Run(bits[settle:], (x1_low + vcm, x1_high + vcm), (x2_low, x2_high))
 
 
-def sine_sndr(params, length=1 << 16, tone_bin=67, settle=1024, amplitude_dbfs=-6.0, seed=1):
+def sine_sndr(params, length=1 << 16, tone_bin=67, settle=1024, amplitude_dbfs=-6.0, seed=1, phase=0.0):
     """SNDR in 10 Hz to 3.9 kHz of a coherent sine, and the run."""
-    iin = ideal.sine_input(length + settle, tone_bin, length, amplitude_dbfs)
+    iin = ideal.sine_input(length + settle, tone_bin, length, amplitude_dbfs, phase)
     run = simulate(params, iin, settle, seed)
     return ideal.sqnr_db(run.bits, tone_bin), run
 
@@ -257,3 +257,14 @@ def density(params, level, cycles=256, settle=0, seed=1):
     """Ones density over `cycles` counted cycles of a constant input after `settle` cycles."""
     run = simulate(params, np.full(cycles + settle, level * FULL_SCALE), settle, seed)
     return float(run.bits.mean()), run
+
+
+def phase_spread(params, phases=24, **sine):
+    """SNDR over sines of equal frequency and evenly spaced phases: power mean, least and greatest.
+
+    A short noiseless run's in-band error depends on the loop's exact path, so one run scatters
+    by several decibels; the power mean over the phases is the figure to compare.
+    """
+    values = np.array([sine_sndr(params, phase=2 * math.pi * k / phases, **sine)[0] for k in range(phases)])
+    mean = -10 * math.log10(np.mean(10 ** (-values / 10)))
+    return mean, float(values.min()), float(values.max())
