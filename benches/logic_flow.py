@@ -116,6 +116,11 @@ def main():
         home.mkdir(parents=True)
         env = dict(os.environ, HOME=str(home))
 
+        # a make above this script (make ci runs with -j2) hands its job server and flags down
+        # through the environment, and the stock flow then runs its steps out of order
+        for name in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES"):
+            env.pop(name, None)
+
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         run_flow(flow_home, work, env)
         results = work / "results" / PLATFORM / DESIGN / "base"
