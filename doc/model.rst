@@ -91,3 +91,107 @@ counted cycles of a -6 dBFS sine in bin 67.
 The passive values are those of the loop page at the corner's resistor and
 capacitor cases, temperature and supply, as the ideal-element loop takes
 them.
+
+Results
+-------
+
+From the release run named in the datasheet's results (``signoff run``, the
+DAC core extracted). SNDR is over 10 Hz to 3.9 kHz for a -6 dBFS sine in
+bin 67 of 65536 counted cycles, with a Blackman-Harris window. "Noiseless"
+drops the noise and the jitter.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - SNDR
+     - noiseless
+     - SNDR at 200 ps jitter
+     - SNDR at 1 ns jitter
+     - OTA1 / OTA2 gain
+     - steering charge
+     - noise, DAC share
+   * - tt, 1.20 V, 27 C
+     - 79.58 dB
+     - 83.42 dB
+     - 77.30 dB
+     - 67.96 dB
+     - 69.7 / 58.0 dB
+     - -0.152 fC (sample 6)
+     - 0.721, 0.715 pA/rtHz
+   * - ss, 1.08 V, -20 C
+     - 78.76 dB
+     - 80.88 dB
+     - 77.76 dB
+     - 68.31 dB
+     - 72.1 / 58.5 dB
+     - -0.323 fC (sample 6)
+     - 0.654, 0.647 pA/rtHz
+   * - ff, 1.32 V, 85 C
+     - 78.74 dB
+     - 84.65 dB
+     - 77.50 dB
+     - 67.47 dB
+     - 64.0 / 57.4 dB
+     - +0.164 fC (sample 2)
+     - 0.807, 0.802 pA/rtHz
+
+The ``sndr`` row (74 dB) and its stretch row (77 dB) are met at every corner.
+The noise sets the SNDR: with the DAC's share entering only while ``bit`` is
+high, the noise costs 2 to 6 dB against the noiseless loop. The clock's
+jitter is an input, 50 ps rms in the row. At 200 ps the SNDR falls by 1 to
+2.3 dB, and at 1 ns it falls below 74 dB at every corner. Taking the
+jitter's share as growing with its square, the two points put 74 dB between
+0.39 and 0.55 ns rms over the corners, so the clock's jitter must stay below
+about 0.35 ns rms.
+
+Agreement with the transistor loop
+----------------------------------
+
+The model without noise and jitter was run on the stimulus of the
+transistor loop's ``make sine`` bench (bin 11 of 8192 counted cycles) at 24
+evenly spaced phases of the sine, in the same CI run. A short noiseless
+run's in-band error depends on the loop's exact path, so a single run
+scatters by several decibels, and a change of a thousandth of a
+femtocoulomb in the steering charge moved one run by 3.5 dB. The model's
+figure is therefore the power mean over the phases, printed as
+``sndr_sine_bench_db`` with its least and greatest run. The transistor
+figures are the single runs of the loop notes, on the same circuit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - transistor loop (``make sine``)
+     - model, noiseless, power mean
+     - model, least to greatest run
+     - difference of the means
+   * - tt, 1.20 V, 27 C
+     - 84.5 dB
+     - 83.10 dB
+     - 79.68 to 86.34 dB
+     - 1.4 dB
+   * - ff, 1.32 V, 85 C
+     - 83.6 dB
+     - 83.18 dB
+     - 79.47 to 88.45 dB
+     - 0.4 dB
+
+Both lie within the 3 dB that the model is held to, and each transistor run
+lies inside the model's spread of single runs.
+
+``model_match`` runs the ``modulator`` deck at 25 % of full scale and the
+model with the same corner's parameters, noiseless, over the same 256
+counted cycles from the release of ``rst``. Both gave 64 ones in 256 at every
+corner, a density difference of 0 against the 0.01 of the
+``model_agreement`` row.
+
+Planted fault
+-------------
+
+``tests/faults/servo_inputs_swapped.patch`` swaps the gates of the dump-node
+servo's input pair, a wiring slip that turns its feedback positive. The
+``dac_steer`` samples then read 1.0 to 1.2 pC per rising step where the servo
+keeps it below 0.33 fC, and the model's SNDR falls to 23 to 25 dB, so the
+``sndr`` row fails at every corner (the planted-fault run of the release run
+named in the datasheet).

@@ -1,0 +1,409 @@
+VIBSIG datasheet
+================
+
+VIBSIG is a second-order, single-bit, continuous-time delta-sigma modulator
+macro for IHP SG13G2 at 1.2 V. It converts a sensor current of 0 to 2 uA,
+sunk from the ``iin`` pin, into a 1 MHz bitstream whose ones density is
+``iin / 2 uA``, for an SNDR of at least 74 dB in 10 Hz to 3.9 kHz at an
+oversampling ratio of 128. The feedback DAC is a regulated-cascode PMOS
+mirror of a 2 uA reference whose cascode is driven on its gate and on its own
+n-well by the gain-boost amplifier, and a five-bit word trims its ratio.
+A power-down pin turns the macro off, and a wake-up sequence releases the
+loop in a defined state. A decimation filter is not part of the macro.
+
+Block diagram
+-------------
+
+::
+
+     iref (2 uA)   t0..t4                          vcm, bias currents
+        |             |                                   ^
+   +----v-------------v--------+                   +------+------+
+   | vibsig_dac                |  0 / 2 uA         | vibsig_bias |
+   | mirror, trim, bulk-driven |--------+          +-------------+
+   | cascode, boost amp,       |        |
+   | steering, dump servo      |        v iin (virtual ground)
+   +------------^--------------+   +----+-------+ x1 +------------+ x2 +-------------+ q +----------------+
+                | bit, bitb        | vibsig_int1|--->| vibsig_int2|--->| vibsig_comp |-->| vibsig_digital |--> bs
+                |                  | C1, OTA1   |    | R2, C2, Rz |    | StrongARM,  |   | clock gate,    |--> ready
+                |                  +------------+    | Rd <- fb   |    | SR latch    |   | retime flop,   |
+                |                                    +------------+    +-------------+   | vibsig_ctrl    |
+                +----------------------------------------------------------------------+----------------+
+
+The comparator samples ``x2`` against ``vcm`` on the rising clock edge and a
+flip-flop retimes its decision on the falling edge, so each DAC pulse lasts a
+full period and starts half a period after sampling. The loop filter and its
+values are described in the loop notes, the DAC in the DAC notes, and the
+model of errors and noise in the model notes.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - function
+   * - ``vdd``, ``vss``
+     - supply
+     - 1.08 to 1.32 V
+   * - ``iin``
+     - analog input
+     - sensor current, 0 to 2 uA sunk from the pin, which is held at ``vcm``
+   * - ``iref``
+     - analog input
+     - 2 uA reference current sunk from the pin
+   * - ``clk``
+     - digital input
+     - 1 MHz clock, rising edge samples
+   * - ``pd``
+     - digital input
+     - power-down, active high, asynchronous; held high while ``vdd`` ramps, pulses of at least 10 ns
+   * - ``t0`` to ``t4``
+     - digital input
+     - mirror-ratio trim code, binary, 16 nominal, -4 % to +3.75 % in 0.25 % steps
+   * - ``bs``
+     - digital output
+     - bitstream, changes on the falling clock edge, low in power-down
+   * - ``ready``
+     - digital output
+     - high once the wake-up sequence is complete, low in power-down
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - value
+   * - supply ``vdd``
+     - 1.08 to 1.32 V
+   * - temperature
+     - -20 to 85 C
+   * - clock
+     - 1 MHz, 50 % duty cycle (2 ns edges through 1 kOhm in the benches), at most 0.35 ns rms jitter (50 ps in the SNDR row)
+   * - reference current
+     - 2 uA sunk from ``iref`` (a 100 MOhm source in the benches)
+   * - sensor
+     - 0 to 2 uA sunk from ``iin`` (10 pF and 1 GOhm to ``vss`` in the benches)
+   * - virtual ground ``vcm`` at ``iin``
+     - 0.375 ``vdd``: 0.405 V at 1.08 V, 0.450 V at 1.20 V, 0.495 V at 1.32 V
+   * - ``bs`` load
+     - 50 fF
+
+The sensor must stay in compliance at ``vcm``, so a photodiode or bridge
+returns to ``vss``. Full scale follows the reference and the trim: the ones
+density is ``iin / (2 uA (1 + e))`` with ``e`` the mirror's ratio error at the
+chosen code.
+
+Power-down, power-up and wake-up
+--------------------------------
+
+In power-down the bias, the ``vcm`` divider, the amplifiers and the DAC are
+off, ``iin`` and ``iref`` are clamped to ``vss``, the integrators are held in
+reset, the second DAC's drive is low and the clock is stopped at the input by
+a kit clock gate. The control logic sits on a supply switched by a
+thick-oxide header. ``bs`` and ``ready`` are low.
+
+When ``pd`` falls the bias starts at once. The logic's reset ends when its
+supply is up, some 0.3 us later, and two flip-flops synchronise the release
+to the clock. Eight rising edges later the edge that releases the
+integrators' reset is also the comparator's first, so the first bit reaches
+the DAC half a period after the release, and ``ready`` rises four cycles
+after that. A ``pd`` pulse of 10 ns or more, even one shorter than a clock
+period, restarts the whole sequence.
+
+.. list-table::
+   :header-rows: 1
+
+   * - event after ``pd`` falls
+     - time over the corners
+   * - bias within 1 %
+     - 0.39 to 0.58 us
+   * - ``vcm`` within 1 %
+     - 1.7 to 4.5 us
+   * - integrators released, first comparator edge
+     - 9.3 to 10.3 us
+   * - ``x1`` and ``x2`` inside their steady-state ranges (the wake-up row, at 12.5 and 87.5 %)
+     - 9.3 to 16.1 us
+   * - ``ready``
+     - 13.3 to 14.3 us
+
+The times come from the ``wakeup`` and ``bias_startup`` runs of the release
+run named under Results. ``ready`` follows the release by four clock cycles by
+construction. At 12.5 % of full scale the loop's first lock to its pattern takes up to 6 us after the
+release.
+
+``pd`` must be high while ``vdd`` ramps up and be released once ``vdd`` is
+in range. The macro has no power-on reset: with ``pd`` held low through the
+ramp, ``ready`` rises at about 0.68 V with the bias still off and says
+nothing about the loop (``make powerup``, in the recorded runs).
+
+Trim
+----
+
+The ratio of the DAC mirror is trimmed once per part by the trim script,
+``python3 -m vibsig.trim``. It applies the reference at 25 % and 75 % of
+full scale, so that an offset cancels, and takes the ratio error as
+``(0.75 - 0.25) / (d75 - d25) - 1`` from the two ones densities. Each density
+weights the bits of a few hundred cycles with a triangular (sinc2) window,
+whose error falls as 1/N^2 in a second-order loop, where a plain count
+resolves only 1/N. The script measures code 16, predicts a code from the
+nominal 0.25 % step, then measures that code's neighbours and moves until the
+pick is the best of itself and its neighbours, so the legs' weights are not
+taken on trust. It reads the densities from a simulator (``spice``) or from a
+file of readings that a tester writes (``record``: one line a code and
+level, with the bits or the density), and it fails with a message on a
+missing, garbled or inconsistent reading. A part whose error lies beyond the
+code range ends at code 0 or 31 with exit status 2. On the whole modulator
+at tt the script picked code 16 with -0.024 % left, the code that the
+sign-off search on the DAC alone picks (``make trim``, in the recorded runs).
+
+Overload
+--------
+
+An input above 2 uA rails ``x1``, and the ``iin`` pin then falls below
+``vss`` until the devices on it conduct the excess. After 200 us at 2.2 uA
+and a return to 1 uA, the loop is back in its steady-state ranges within
+57.3 us at every corner (47.1 us at ff, 57.2 us at tt; ``make overload``, in
+the recorded runs). The bitstream in between must be discarded.
+
+Results
+-------
+
+The figures below are the worst over the three corners (tt 1.20 V 27 C,
+ss 1.08 V -20 C, ff 1.32 V 85 C) and over 10 fixed-seed mismatch samples
+where the row asks for them, from ``signoff run --release`` on
+``signoff/vibsig.toml`` and ``signoff/vibsig_dac_core.toml`` at revision
+32a4fc4, whose output is kept in the release record (``doc/release.rst``). The column "from" says what was
+simulated. "Extracted" means the drawn DAC core as extracted, with every
+other block as its hand-written schematic; "schematic" means schematics
+only; "model" means the model of errors and noise with its parameters from
+the blocks' decks at the same corner, the DAC core extracted; "RTL" and
+"routed" are the control logic's Icarus simulation and its routed,
+extracted layout. The schematic column is one ``signoff sim --schematic``
+run of the DAC's benches, ``wakeup`` and ``powerdown`` on revision 2d2b9ea,
+whose circuit is the same; a blank cell was not run on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - value
+     - schematic
+     - worst at
+     - from
+     - state
+   * - SNDR, -6 dBFS sine, 10 Hz to 3.9 kHz
+     - at least 74 dB (77 dB stretch)
+     - 78.74 dB (tt 79.58, ss 78.76)
+     -
+     - ff
+     - model
+     - met, stretch met
+   * - ones density, model against transistors, 25 %, 256 cycles
+     - within 0.01
+     - 0 at every corner
+     -
+     - every corner
+     - model and extracted
+     - met
+   * - ones-density error, 12.5, 50, 87.5 % at tt and 25, 50, 75 % at every corner
+     - at most 0.02
+     - 0.0039 (one in 256)
+     -
+     - tt, 50 %
+     - extracted
+     - met
+   * - active power at 50 %
+     - at most 80 uW
+     - 52.35 uW
+     -
+     - tt
+     - extracted
+     - met
+   * - input-referred noise, band average (``.noise`` estimate)
+     - at most 0.9 pA/rtHz
+     - 0.807 pA/rtHz
+     - 0.808 pA/rtHz
+     - ff
+     - extracted
+     - met
+   * - wake-up from the release of ``pd``
+     - at most 20 us
+     - 16.06 us
+     - 18.8 us (ff, 12.5 %)
+     - ss, 12.5 %
+     - extracted
+     - met
+   * - power-down current, clock running
+     - at most 200 nA
+     - 183.5 nA
+     - 183.7 nA
+     - ff, 1.32 V, 85 C, 2 uA
+     - extracted
+     - met
+   * - DAC output resistance, 0.30 to 0.60 V out
+     - at least 1 GOhm
+     - 1.742 GOhm
+     - 1.742 GOhm
+     - ss, 1.08 V, 85 C
+     - extracted
+     - met
+   * - drawn core's output resistance (cascode drain over the same range)
+     - at least 1 GOhm
+     - 1.478 GOhm
+     -
+     - ss, 1.08 V, 85 C
+     - extracted
+     - met
+   * - cascode source-to-well forward bias, ff
+     - at most 0.3 V
+     - 0.190 V
+     - 0.190 V
+     - ff, 1.08 V
+     - extracted
+     - met
+   * - cascode source-to-well forward bias at 85 C, every process corner (own row)
+     - at most 0.3 V
+     - 0.273 V
+     - 0.273 V
+     - ss, 1.08 V, 85 C
+     - extracted
+     - met
+   * - mirror ratio error after trim
+     - at most 0.3 %
+     - 0.125 %
+     - 0.131 %
+     - tt, sample 10
+     - extracted
+     - met
+   * - mirror ratio error before trim, mean and 3 sigma
+     - reported
+     - -0.56 % (samples -0.59 to +0.42 %)
+     - -0.40 to +0.36 %
+     - tt
+     - extracted
+     - reported
+   * - least and greatest trim step (own rows)
+     - 0.2 to 0.3 %
+     - 0.246 to 0.282 %
+     - 0.246 to 0.284 %
+     - ss, ff
+     - extracted
+     - met
+   * - output resistance gain from the bulk drive
+     - at least 1.2 (stretch)
+     - 0.47
+     - 0.49
+     - ff
+     - extracted
+     - stretch, missed
+   * - steering charge per rising step (own row)
+     - at most 0.3 fC
+     - 0.323 fC
+     - 0.249 fC
+     - ss, sample 6
+     - extracted
+     - unmet, out of reach after five attempts
+   * - gain-boost loop and dump-node servo phase margin
+     - at least 45 deg
+     - 58.8 / 62.0 deg
+     - 60.8 / 62.0 deg
+     - ff
+     - extracted
+     - met
+   * - first and second integrator phase margin
+     - at least 60 deg
+     - 65.6 / 80.9 deg
+     -
+     - ff
+     - schematic
+     - met
+   * - OTA1 and OTA2 gain at ``vcm`` with their loads (own rows)
+     - at least 60 and 50 dB
+     - 64.0 / 57.4 dB
+     -
+     - ff
+     - schematic
+     - met
+   * - second DAC's level: loop margin, swing error, ripple (own rows)
+     - 60 deg, 1 %, 1 %
+     - 72.9 deg, 0.38 %, 0.72 %
+     -
+     - ss, ff, ff
+     - schematic
+     - met
+   * - comparator: wrong decisions, resolution time (own rows)
+     - 0, at most 100 ns
+     - 0, 20.6 ns
+     -
+     - ss
+     - schematic
+     - met
+   * - bias start-up on a 100 us ramp, bias and ``vcm`` after ``pd`` (own rows)
+     - 10, 6, 6 us
+     - 0, 0.58, 4.49 us
+     -
+     - ss
+     - schematic
+     - met
+   * - control logic: failed checks, unknown outputs after reset
+     - 0, 0
+     - 0, 0
+     -
+     -
+     - RTL
+     - met
+   * - control logic: setup and hold slack, slow and fast corners, 5 % derate; routing violations
+     - at least 0 ns; 0
+     - 299.09 ns, 0.075 ns; 0
+     -
+     - slow; fast
+     - routed
+     - met
+   * - DAC core: DRC errors, LVS
+     - 0, match
+     - 0, match
+     -
+     -
+     - layout
+     - met
+
+The drawn DAC core covers 20,567 um2 (``vibsig_dac_core.area_um2``).
+
+Curves
+------
+
+Each curve is drawn by ``doc/plots.py`` (``make plots``) from runs of its own,
+and names the run and revision in its footer.
+
+.. figure:: model_spectrum.png
+
+   Output spectrum of the model at tt for a -6 dBFS sine, with the noise of the
+   ``.noise`` estimate and 50 ps of clock jitter.
+
+.. figure:: dac_rout.png
+
+   DAC output resistance against output voltage at ss, 1.08 V, 85 C (the
+   row's worst case) and at tt, schematic and extracted core.
+
+.. figure:: wakeup.png
+
+   Wake-up at tt with the input at 12.5 % of full scale.
+
+.. figure:: dac_trim.png
+
+   Mirror ratio error of 10 mismatch samples at each corner, at code 16 and at
+   the code that the trim search picks.
+
+.. figure:: overload.png
+
+   Recovery from 200 us at 110 % of full scale at tt.
+
+.. figure:: layout_core.png
+
+   Layout of the drawn DAC core (``make picture``).

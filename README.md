@@ -48,52 +48,53 @@ When `pd` falls the bias starts at once. The logic's reset ends some 0.3 us late
 | `ready` | 13.3 to 14.3 us |
 | `x1` and `x2` within their steady-state range (the wake-up row) | 9.3 to 16.1 us |
 
-These are the `wakeup` and `bias_startup` runs of the CI run named under Results, at the three corners, with the input at 12.5 and 87.5 % of full scale for the wake-up; `ready` follows `rst` by four clock cycles by construction. At 12.5 % the loop's first lock to its pattern takes up to 6 us after the release, and that time moves by several microseconds with where the integrators start (see the design failures).
+These are the `wakeup` and `bias_startup` runs of the release run named under Results, at the three corners, with the input at 12.5 and 87.5 % of full scale for the wake-up; `ready` follows `rst` by four clock cycles by construction. At 12.5 % the loop's first lock to its pattern takes up to 6 us after the release, and that time moves by several microseconds with where the integrators start (see the design failures).
 
 `pd` must be high while `vdd` ramps up, and released once `vdd` is in range; the wake-up then runs as from power-down (9.5 us to the release of `rst` and the loop's settling, 13.5 us to `ready`, on a 100 us and a 1 ms ramp at ss and -20 C). There is no power-on reset. With `pd` held low through the ramp the logic leaves reset as soon as its flops work, `ready` rises at about 0.68 V with the bias still off, and the loop comes out of overload 24.5 us after the supply is in range: on that path `ready` says nothing. Those runs are `make powerup`, extracted core, recorded in [doc/records.rst](doc/records.rst).
 
 ## Results
 
-The extracted column comes from the CI run of `.ci/run` on revision 2d2b9ea (`signoff run` on `signoff/vibsig.toml` and `signoff/vibsig_dac_core.toml`; tt 1.20 V 27 C, ss 1.08 V -20 C, ff 1.32 V 85 C; 10 fixed-seed mismatch samples where the row asks for them). There the DAC core is its extracted netlist, from the layout drawn by `layout/vibsig_dac_core.py`, and every other block is its hand-written schematic. The schematic column is one `signoff sim --schematic` run of the DAC's benches, `wakeup` and `powerdown` on the same circuit (build/records/schematic); a blank cell was not run on the schematic. The verdicts were SIGNOFF OPEN for `vibsig`, every failed item being in `signoff/pending`, and SIGNOFF PASS for `vibsig_dac_core` (zero DRC errors in the kit's deck, an LVS match, `core_rout`). Worst value over the runs of each row; "where" is that of the extracted run.
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), holds the full results table, the operating conditions, the trim procedure and the curves. The table below follows it. The figures are the worst over tt 1.20 V 27 C, ss 1.08 V -20 C and ff 1.32 V 85 C, and over 10 fixed-seed mismatch samples where the row asks for them, from `signoff run --release` on each configuration at revision 32a4fc4, whose output is kept in [doc/release.rst](doc/release.rst). "Extracted" is the drawn DAC core as extracted with every other block as its schematic, "model" is the model of errors and noise with its parameters from the blocks' decks at the same corner, and "RTL" and "routed" are the control logic's Icarus simulation and its routed layout. The verdicts were SIGNOFF OPEN for `vibsig`, whose one row that does not pass (the steering charge) is pending and out of reach after its recorded attempts, and SIGNOFF PASS for `vibsig_dac_core`.
 
-| row | limit | schematic | extracted | worst at | state |
-|---|---|---|---|---|---|
-| DAC output resistance, 0.30 to 0.60 V | at least 1 GOhm | 1.742 GOhm | 1.742 GOhm | ss, 1.08 V, 85 C | met |
-| drawn core's output resistance (`core_rout`, cascode drain over the same range) | at least 1 GOhm | | 1.478 GOhm | ss, 1.08 V, 85 C | met |
-| P2 source-to-well forward bias, ff | at most 0.3 V | 0.190 V | 0.190 V | ff, 1.08 V | met |
-| P2 source-to-well forward bias at 85 C, every process corner (own row) | at most 0.3 V | 0.273 V | 0.273 V | ss, 1.08 V, 85 C | met |
-| mirror ratio error after trim | at most 0.3 % | 0.131 % | 0.125 % | tt, sample 10 | met |
-| mirror ratio error before trim, 3 sigma | reported | -0.40 to +0.36 % | -0.59 to +0.42 % | tt | reported |
-| least trim step (own row) | at least 0.2 % | 0.246 % | 0.246 % | ss | met |
-| greatest trim step (own row) | at most 0.3 % | 0.284 % | 0.282 % | ff | met |
-| DAC output resistance gain from the bulk drive | at least 1.2 times | 0.49 | 0.47 | ff | stretch, missed |
-| input-referred noise, band average (.noise estimate) | at most 0.9 pA/rtHz | 0.808 pA/rtHz | 0.807 pA/rtHz | ff | met |
-| wake-up from power-down release | at most 20 us | 18.8 us (ff, 12.5 %) | 16.06 us | ss, 12.5 % | met |
-| power-down current | at most 200 nA | 183.7 nA | 183.5 nA | ff, 1.32 V, 85 C, 2 uA | met |
-| gain-boost loop phase margin | at least 45 deg | 60.8 deg | 58.8 deg | ff | met |
-| dump-node servo phase margin (own row) | at least 45 deg | 62.0 deg | 62.0 deg | ff | met |
-| steering charge per rising step (own row) | at most 0.3 fC | 0.249 fC | 0.324 fC | ss, sample 6 | unmet, pending |
-| ones-density error, 12.5 / 50 / 87.5 % at tt | at most 0.02 | | 0.0039 | tt, 50 % | met |
-| ones-density error, 25 / 50 / 75 % at each corner | at most 0.02 | | 0.0039 | tt, 50 % | met |
-| active power at 50 % | at most 80 uW | | 52.4 uW | tt | met |
-| first integrator phase margin | at least 60 deg | | 65.6 deg | ff | met |
-| second integrator phase margin | at least 60 deg | | 80.9 deg | ff | met |
-| bias start-up | at most 10 us | | 0 us | all | met |
-| SNDR, -6 dBFS sine, on the model | at least 74 dB | | not built | | pending |
-| model against transistors, density at 25 % | within 0.01 | | not built | | pending |
-| control logic's bench, reset test and flow | | | not built | | pending |
+| figure | limit | value | schematic | worst at | from | state |
+|---|---|---|---|---|---|---|
+| SNDR, -6 dBFS sine, 10 Hz to 3.9 kHz | at least 74 dB (77 dB stretch) | 78.74 dB (tt 79.58, ss 78.76) | | ff | model | met, stretch met |
+| ones density, model against transistors, 25 %, 256 cycles | within 0.01 | 0 at every corner | | every corner | model and extracted | met |
+| ones-density error, 12.5, 50, 87.5 % at tt and 25, 50, 75 % at every corner | at most 0.02 | 0.0039 (one in 256) | | tt, 50 % | extracted | met |
+| active power at 50 % | at most 80 uW | 52.35 uW | | tt | extracted | met |
+| input-referred noise, band average (.noise estimate) | at most 0.9 pA/rtHz | 0.807 pA/rtHz | 0.808 pA/rtHz | ff | extracted | met |
+| wake-up from the release of `pd` | at most 20 us | 16.06 us | 18.8 us (ff, 12.5 %) | ss, 12.5 % | extracted | met |
+| power-down current, clock running | at most 200 nA | 183.5 nA | 183.7 nA | ff, 1.32 V, 85 C, 2 uA | extracted | met |
+| DAC output resistance, 0.30 to 0.60 V out | at least 1 GOhm | 1.742 GOhm | 1.742 GOhm | ss, 1.08 V, 85 C | extracted | met |
+| drawn core's output resistance (cascode drain over the same range) | at least 1 GOhm | 1.478 GOhm | | ss, 1.08 V, 85 C | extracted | met |
+| cascode source-to-well forward bias, ff | at most 0.3 V | 0.190 V | 0.190 V | ff, 1.08 V | extracted | met |
+| cascode source-to-well forward bias at 85 C, every process corner (own row) | at most 0.3 V | 0.273 V | 0.273 V | ss, 1.08 V, 85 C | extracted | met |
+| mirror ratio error after trim | at most 0.3 % | 0.125 % | 0.131 % | tt, sample 10 | extracted | met |
+| mirror ratio error before trim, mean and 3 sigma | reported | -0.56 % (samples -0.59 to +0.42 %) | -0.40 to +0.36 % | tt | extracted | reported |
+| least and greatest trim step (own rows) | 0.2 to 0.3 % | 0.246 to 0.282 % | 0.246 to 0.284 % | ss, ff | extracted | met |
+| output resistance gain from the bulk drive | at least 1.2 (stretch) | 0.47 | 0.49 | ff | extracted | stretch, missed |
+| steering charge per rising step (own row) | at most 0.3 fC | 0.323 fC | 0.249 fC | ss, sample 6 | extracted | unmet, out of reach after five attempts |
+| gain-boost loop and dump-node servo phase margin | at least 45 deg | 58.8 / 62.0 deg | 60.8 / 62.0 deg | ff | extracted | met |
+| first and second integrator phase margin | at least 60 deg | 65.6 / 80.9 deg | | ff | schematic | met |
+| OTA1 and OTA2 gain at `vcm` with their loads (own rows) | at least 60 and 50 dB | 64.0 / 57.4 dB | | ff | schematic | met |
+| second DAC's level: loop margin, swing error, ripple (own rows) | 60 deg, 1 %, 1 % | 72.9 deg, 0.38 %, 0.72 % | | ss, ff, ff | schematic | met |
+| comparator: wrong decisions, resolution time (own rows) | 0, at most 100 ns | 0, 20.6 ns | | ss | schematic | met |
+| bias start-up on a 100 us ramp, bias and `vcm` after `pd` (own rows) | 10, 6, 6 us | 0, 0.58, 4.49 us | | ss | schematic | met |
+| control logic: failed checks, unknown outputs after reset | 0, 0 | 0, 0 | | | RTL | met |
+| control logic: setup and hold slack, slow and fast corners, 5 % derate; routing violations | at least 0 ns; 0 | 299.09 ns, 0.075 ns; 0 | | slow; fast | routed | met |
+| DAC core: DRC errors, LVS | 0, match | 0, match | | | layout | met |
 
-The drawn DAC core covers 20,567 um2 (`signoff` figure `vibsig_dac_core.area_um2`); its layout is pictured in [doc/layout_core.png](doc/layout_core.png). The whole modulator held the 256-cycle ones density to within 1/256 of the input at every corner and level in that CI run. A -6 dBFS sine through the whole modulator on transistors, noiseless, gives 84.5 dB SNDR at tt and 83.6 dB at ff (`make sine`, extracted core, revision 238a7d9; [doc/loop.rst](doc/loop.rst)), and 10 mismatch samples at tt and at ss each held the density at 25 % of full scale at the code their own trim search picked ([doc/records.rst](doc/records.rst)). Run times are in [doc/runtime.rst](doc/runtime.rst), the DAC's design in [doc/dac.rst](doc/dac.rst) and the design failures in [doc/failures.rst](doc/failures.rst).
+The drawn DAC core covers 20,567 um2; its layout is pictured in [doc/layout_core.png](doc/layout_core.png). The model's SNDR, its agreement with the transistor loop and its sensitivity to clock jitter are in [doc/model.rst](doc/model.rst), the control logic in [doc/logic.rst](doc/logic.rst), the recorded runs (sine, crossings, power-up, mismatch, trim on the whole modulator, overload) in [doc/records.rst](doc/records.rst), run times in [doc/runtime.rst](doc/runtime.rst), the DAC's design in [doc/dac.rst](doc/dac.rst) and the design failures in [doc/failures.rst](doc/failures.rst). The output of `signoff run --release` on each configuration is kept in [doc/release.rst](doc/release.rst).
 
 ## Using it
 
-The project needs these tools on the machine: `signoff` (the sign-off command, `signoff help`), ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, Yosys with `read_slang` and Icarus Verilog for the control logic, Python 3.11 with NumPy, pytest and the `klayout` module (the layout script and the rule checks; `$PYTHON_EXE` is used where it is set), and Magic and KLayout, which `signoff` runs for the core's extraction, DRC and LVS. `signoff` is the project's sign-off. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+The project needs these tools on the machine: `signoff` (the sign-off command, `signoff help`), ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, Yosys with `read_slang` and Icarus Verilog for the control logic, Python 3.11 with NumPy, pytest and the `klayout` module (the layout script and the rule checks; `$PYTHON_EXE` is used where it is set), Magic and KLayout, which `signoff` runs for the core's extraction, DRC and LVS, and the OpenROAD flow scripts under `$FLOW_HOME` for the control logic's flow. `make plots` also needs matplotlib. `signoff` is the project's sign-off. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 Run the whole modulator at the typical corner on an input level of your choice (a share of full scale) and print its ones density:
 
     make modulator LEVEL=0.3
 
-Pass the tests (the command that CI runs): build (the logic's kit-cell netlist, the drawn core, its extraction and the merged netlist that the benches simulate), the rule checks of the core, pytest, then `signoff run` on each configuration in `signoff/`:
+Pass the tests (the command that CI runs): build (the logic's kit-cell netlist, the drawn core, its extraction and the merged netlist that the benches simulate), the rule checks of the core, then pytest beside `signoff run` on each configuration in `signoff/`:
 
     make ci
 
@@ -107,8 +108,17 @@ Pass the tests (the command that CI runs): build (the logic's kit-cell netlist, 
 | `make mismatch` | the whole modulator on 10 mismatch samples at tt and ss, each at the code its own trim search picks |
 | `make powerup` | power-up on a 100 us and a 1 ms ramp with `pd` high, and with `pd` low |
 | `make crossings` | each block's shortest bench at the crossings of the corners |
+| `make trim` | the trim script on the whole modulator at tt, beside the sign-off trim search |
+| `make overload CORNER=...` | an input step to 110 % of full scale and back, and the time to recover |
+| `make plots` | redraws the datasheet's curves in `doc/` from runs of their own |
+| `make logic` | the control logic's testbench, reset test and flow, outside `signoff` |
 
-The last four are recorded in [doc/records.rst](doc/records.rst).
+`make sine`, `mismatch`, `powerup`, `crossings`, `trim` and `overload` are recorded in [doc/records.rst](doc/records.rst).
+
+Trim a part from the ones densities that a tester wrote (one line a code and level, with the bits or the density), or in simulation under `signoff`:
+
+    python3 -m vibsig.trim record readings.txt
+    python3 -m vibsig.trim spice
 
 ## Layout of the project
 
@@ -117,8 +127,9 @@ The last four are recorded in [doc/records.rst](doc/records.rst).
 | `spice/` | one hand-written subcircuit per block, the DAC's wrapper `vibsig_dac.spice`, the digital section and the top level `vibsig.spice` |
 | `rtl/` | the control logic in SystemVerilog and its Yosys script |
 | `layout/` | the DAC core's klayout.db script and the rule-measuring script |
-| `benches/` | ngspice decks of the sign-off rows, the blocks' own checks and the recorded runs |
-| `vibsig/` | the loop model, the measurements that the benches' scripts run, and the netlist writers |
+| `flow/` | the control logic's configuration and constraints for the OpenROAD flow |
+| `benches/` | ngspice decks of the sign-off rows, the blocks' own checks and the recorded runs, the command benches (trim search, model, model comparison, logic) and the logic's testbench |
+| `vibsig/` | the loop model, the model of errors and noise and its block fits, the trim script, the measurements that the benches' scripts run, and the netlist writers |
 | `signoff/` | the locked limits, the configurations, and the list of open items |
 | `tests/` | pytest cases, test decks in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | the DAC, the loop, the design review, design failures, recorded runs and run times |
+| `doc/` | the datasheet and its curves with their script, the DAC, the loop, the model, the logic, the design review, design failures, recorded runs, run times and the release run |
