@@ -177,8 +177,8 @@ The figures below are the worst over the three corners (tt 1.20 V 27 C,
 ss 1.08 V -20 C, ff 1.32 V 85 C) and over 10 fixed-seed mismatch samples
 where the row asks for them, from ``signoff run --release`` on
 ``signoff/vibsig.toml`` and ``signoff/vibsig_dac_core.toml`` at revision
-32a4fc4, whose output is kept in the release record (``doc/release.rst``). The column "from" says what was
-simulated. "Extracted" means the drawn DAC core as extracted, with every
+32a4fc4, whose output is kept in the release record. The column "from" says
+what was simulated. "Extracted" means the drawn DAC core as extracted, with every
 other block as its hand-written schematic; "schematic" means schematics
 only; "model" means the model of errors and noise with its parameters from
 the blocks' decks at the same corner, the DAC core extracted; "RTL" and

@@ -2,21 +2,41 @@ Run times
 =========
 
 Measured on this machine, 8 cores, in one run of ``.ci/run`` on a fresh
-clone of revision 2d2b9ea with an empty HOME. ``signoff run`` ran its
-simulations 8 at a time, each ngspice on one thread. The DAC core was
-simulated as extracted, with its array's parallel units merged into one
-device each and its dummies left out (``vibsig/extracted.py``); every other
-block was its schematic netlist.
+clone of revision a126b83 with an empty HOME. ``signoff run`` ran its
+simulations 8 at a time, each ngspice on one thread, and the model's and the
+model comparison's block decks 4 at a time inside their benches. The DAC
+core was simulated as extracted, with its array's parallel units merged into
+one device each and its dummies left out (``vibsig/extracted.py``); every
+other block was its schematic netlist.
 
 Whole CI run
 ------------
 
-16 min 50 s of wall time and 7182 s (119.7 min) of user CPU time, for the
-build (the logic's netlist, the drawn core, its extraction and merged
-netlist, the rule checks), 233 pytest cases (88 s), ``signoff run`` on
-``signoff/vibsig.toml`` (its spec check 874 s, its planted fault 8 s) and on
+28 min 19 s of wall time and 11,745 s (195.7 min) of user CPU time, for the
+build (the logic's netlist, the drawn core, its extraction and merged netlist, the rule
+checks), then pytest (353 cases, 113 s) beside ``signoff run`` on
+``signoff/vibsig.toml`` (its spec check 1453 s, its planted faults
+210 s, which start while the spec check's last runs finish) and then on
 ``signoff/vibsig_dac_core.toml`` (DRC, LVS and ``core_rout``, under a
 minute). The bar is 30 minutes.
+
+The model, the model comparison, the logic's flow and the new planted
+faults took the run from 119.7 CPU-minutes (revision 2d2b9ea) to 195.7, most
+of it in the 90 runs of the ``dac_steer`` deck that they add (10 mismatch
+samples at each corner in ``model``, in ``model_match`` and in the planted
+fault's rerun of ``model``) and in ``model_match``'s transients. Before they
+were added the steering deck was cut to four counted cycles after one
+settling pattern, from a start two periods after time zero, in place of
+eight cycles from four periods, which moved sample 6 at tt by 0.0008 fC and
+cut its time by a third. Even so the whole CI run then took 30 min 40 s
+(revision 73ed856). Three changes brought it under the bar, none in a
+circuit or a limit:
+
+- the steering deck runs on KLU, 8 % faster with the same figure to
+  0.0001 fC (ss, sample 6);
+- the model's block decks run four at a time, longest first, and
+  ``model_match`` runs its transient beside them;
+- pytest runs beside ``signoff run`` in ``make ci``.
 
 Benches
 -------
@@ -24,6 +44,8 @@ Benches
 Each bench's time a run is taken from the file times of its run folders in
 that CI run, from the deck's writing to the last file written, with 8 runs
 sharing the machine, so a run's wall time there is close to its CPU time.
+``model`` and ``model_match`` run several ngspice processes at once, so
+their wall time is less than their CPU time.
 
 .. list-table::
    :header-rows: 1
@@ -32,77 +54,96 @@ sharing the machine, so a run's wall time there is close to its CPU time.
      - runs in CI
      - median a run (s)
      - longest (s)
-   * - ``modulator`` (256 counted cycles, 287 us)
+   * - ``modulator``
      - 11
-     - 304.3
-     - 452.7
-   * - ``wakeup`` (112.2 us)
-     - 6
-     - 119.2
-     - 189.9
+     - 328.8
+     - 745.5
+   * - ``model_match``
+     - 3
+     - 577.5
+     - 641.6
    * - ``dac_steer``
      - 30
-     - 48.4
-     - 57.0
-   * - ``powerdown`` (kit-cell logic)
-     - 2
-     - 31.7
-     - 32.9
-   * - ``comp_check``
+     - 33.7
+     - 77.2
+   * - ``model``
      - 3
-     - 20.5
-     - 22.0
-   * - ``dac_trim`` (32-code search, a folder each)
+     - 296.2
+     - 307.2
+   * - ``wakeup``
+     - 6
+     - 147.1
+     - 322.3
+   * - ``dac_trim``
      - 33
-     - 16.7
-     - 20.3
-   * - ``dac_bulk``
-     - 3
-     - 16.1
-     - 18.3
+     - 19.9
+     - 21.9
+   * - ``logic_flow``
+     - 1
+     - 174.2
+     - 174.2
    * - ``dac_rout``
      - 14
      - 9.1
-     - 14.1
+     - 11.4
+   * - ``comp_check``
+     - 3
+     - 22.7
+     - 25.0
+   * - ``powerdown``
+     - 2
+     - 33.7
+     - 36.2
+   * - ``dac_bulk``
+     - 3
+     - 19.5
+     - 20.4
    * - ``int2_step``
      - 3
-     - 9.0
-     - 9.9
+     - 9.8
+     - 10.1
    * - ``dac_loop``
      - 3
      - 5.6
-     - 5.7
+     - 6.0
    * - ``noise``
      - 3
      - 3.5
-     - 4.3
+     - 4.4
    * - ``bias_startup``
      - 3
-     - 2.5
+     - 2.4
      - 2.6
    * - ``int2_loop``
      - 3
-     - 1.2
+     - 1.3
      - 1.4
    * - ``int1_loop``
      - 3
      - 1.1
-     - 1.1
+     - 1.2
    * - ``int2_level``
      - 3
-     - 0.7
-     - 0.7
+     - 0.8
+     - 0.9
+   * - ``logic``
+     - 1
+     - 1.6
+     - 1.6
    * - ``bias_zero_state``
      - 1
-     - 0.3
-     - 0.3
+     - 0.5
+     - 0.5
+
+The flow of ``logic_flow`` took 68 s of CPU time on one core.
 
 The ``modulator`` bench
 -----------------------
 
 The bar is 5 CPU-minutes a run at 256 counted cycles, with the extracted
 core and the logic in place. ngspice's own analysis time (``rusage``, at the
-end of each run's log) in that CI run:
+end of each run's log) in that CI run, where the model's block decks shared
+the machine with the later runs:
 
 .. list-table::
    :header-rows: 1
@@ -114,18 +155,21 @@ end of each run's log) in that CI run:
    * - tt, 1.20 V, 27 C
      - 12.5, 25, 50, 75, 87.5 %
      - 61,052 to 66,690
-     - 281 to 321
+     - 295 to 419
    * - ss, 1.08 V, -20 C
      - 25, 50, 75 %
      - 114,346 to 117,726
-     - 426 to 452
+     - 453 to 744
    * - ff, 1.32 V, 85 C
      - 25, 50, 75 %
      - 62,668 to 64,556
-     - 288 to 303
+     - 304 to 421
 
-Five of the eleven runs meet the bar; the ss runs miss it by up to half.
-The bar stays open in ``signoff/pending``.
+Two of the eleven runs meet the bar, and four more miss it by under 4 %;
+the ss runs miss it by up to one and a half times. The time points are those of the CI run of revision 2d2b9ea,
+where five runs met the bar on a less crowded machine. The bar stays open in
+``signoff/pending``. The bench's time-out is 20 minutes, because an ss run
+took 12.4 minutes while the model's decks shared the machine.
 
 The logic is its RTL, co-simulated in Icarus through ngspice's d_cosim, in
 ``modulator`` as in ``wakeup``. With the logic as its 31 kit cells (about
