@@ -375,6 +375,32 @@ whose circuit is the same; a blank cell was not run on the schematic.
 
 The drawn DAC core covers 20,567 um2 (``vibsig_dac_core.area_um2``).
 
+The clock's jitter belongs to the clock that drives ``clk``, and the SNDR row
+takes 50 ps rms. The model's SNDR against jitter, from the same run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - rms jitter
+     - tt
+     - ss
+     - ff
+   * - 50 ps
+     - 79.58 dB
+     - 78.76 dB
+     - 78.74 dB
+   * - 200 ps
+     - 77.30 dB
+     - 77.76 dB
+     - 77.50 dB
+   * - 1 ns
+     - 67.96 dB
+     - 68.31 dB
+     - 67.47 dB
+
+74 dB is reached between 0.39 and 0.55 ns rms over the corners, so the
+clock's jitter must stay below about 0.35 ns rms.
+
 Curves
 ------
 
