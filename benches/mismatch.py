@@ -6,7 +6,6 @@ signoff's header and netlist for this corner and seed, and prints the code,
 its ratio error and the figures of the modulator run.
 """
 
-import importlib.util
 import os
 import sys
 from pathlib import Path
@@ -15,12 +14,6 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from vibsig import bitstream, decks  # noqa: E402
-
-def load_trim():
-    spec = importlib.util.spec_from_file_location("dac_trim_bench", ROOT / "benches" / "dac_trim.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 def modulator_deck(folder, code, level):
@@ -44,7 +37,7 @@ def main():
         print("mismatch: run by signoff sim, which sets SIGNOFF_DIR and SIGNOFF_VDD", file=sys.stderr)
         return 1
     folder = Path(os.environ["SIGNOFF_DIR"])
-    trim = load_trim()
+    trim = decks.load_bench("dac_trim")
     try:
         supply = float(os.environ["SIGNOFF_VDD"])
         level = float(os.environ.get("SIGNOFF_LEVEL", "0.25"))

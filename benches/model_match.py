@@ -6,7 +6,6 @@ corner's block runs over the same cycles, without noise or jitter, because
 the transient has neither.
 """
 
-import importlib.util
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -26,13 +25,6 @@ CYCLES = 256
 # the co-simulated logic releases rst on the rising edge at 11.5 us in the modulator deck, and
 # that edge is the comparator's first
 RELEASE = 11.5e-6
-
-
-def load_mismatch_bench():
-    spec = importlib.util.spec_from_file_location("mismatch_bench", ROOT / "benches" / "mismatch.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 def check_release(table, release=RELEASE):
@@ -68,7 +60,7 @@ def main():
     report = lambda text: print(f"model_match: {text}", file=sys.stderr)
     try:
         corner = fit.Corner.from_environment()
-        mismatch = load_mismatch_bench()
+        mismatch = decks.load_bench("mismatch")
 
         # the transient and the block runs share nothing, so they run side by side
         with ThreadPoolExecutor(max_workers=2) as pool:

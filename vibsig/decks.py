@@ -1,6 +1,7 @@
 """Files and runs shared by the command benches: the kit's files, bare ngspice runs, and the
 co-simulated control logic."""
 
+import importlib.util
 import os
 import re
 import subprocess
@@ -8,6 +9,14 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 COSIM_RTL = "$ROOT/build/ctrl/vibsig_ctrl.vvp"
+
+
+def load_bench(name):
+    """A command bench's script under benches/, loaded as a module for its functions."""
+    spec = importlib.util.spec_from_file_location(f"{name}_bench", ROOT / "benches" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
 def kit_file(*parts):

@@ -8,7 +8,6 @@ whose headers are the corner's with the kit's mismatch sections and the
 sample's seed.
 """
 
-import importlib.util
 import math
 import os
 import re
@@ -116,13 +115,6 @@ def amplifier(folder):
     return Amplifier(gain_db, low, high)
 
 
-def load_trim_bench():
-    spec = importlib.util.spec_from_file_location("dac_trim_bench", BENCHES / "dac_trim.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
 def steer_sample(corner, base, seed):
     """Signed charge per rising step of one mismatch sample."""
     folder = corner.folder / f"dac_steer_sample_{seed}"
@@ -175,7 +167,7 @@ def output_conductance(corner):
 def trimmed_ratio_error(corner):
     folder = corner.folder / "dac_trim"
     folder.mkdir(parents=True, exist_ok=True)
-    bench = load_trim_bench()
+    bench = decks.load_bench("dac_trim")
     currents, _ = bench.search(folder, corner.vdd)
     _, error_pct = ratio.pick_code(ratio.ratios(currents))
     return error_pct / 100
