@@ -8,11 +8,12 @@ vclk clksrc 0 pwl(0 0 1 0)
 rclk clksrc clk 1k
 vx2 x2 0 pwl(0 0 1 0)
 
-* vcm from the bias divider, whose outputs feed the input diodes of the other blocks
-xbias vdd 0 0 inp ibdac ibint1 ibint2 vibsig_bias
-xldac ibdac ibdac 0 0 sg13_lv_nmos w=2u l=2u
-xlint1 ibint1 ibint1 0 0 sg13_lv_nmos w=0.5u l=2u
-xlint2 ibint2 ibint2 0 0 sg13_lv_nmos w=2u l=2u
+* vcm as the bias divider gives it: 0.375 vdd behind the divider's Thevenin resistance, 747 kOhm
+* of rhigh above 452 kOhm, which is 282 kOhm, with its 2 pF decoupling. The resistor is rhigh too,
+* so that it follows the divider across the corners.
+vvcm vcmsrc 0 {0.375 * vdd}
+xrvcm vcmsrc inp 0 rhigh w=0.5u l=95.2u
+xcvcm inp 0 cap_cmim w=36.5u l=36.5u
 
 * x2 through 10 kOhm, above 1/gm of the second integrator's output stage
 xrx2 x2 inn 0 rppd w=1u l=38u

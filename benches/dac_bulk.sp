@@ -2,19 +2,19 @@ dac output resistance with the cascode's well driven and with it on its source
 .include $ROOT/spice/vibsig_dac.spice
 
 * the same dac with the cascode's well tied to its source, nb
-.subckt vibsig_dac_source vdd vss pd iref ibias bit bitb t0 t1 t2 t3 t4 iout
+.subckt vibsig_dac_source vdd vss pd iref ibias bitq t0 t1 t2 t3 t4 iout
 xcore vdd vss nx na ny nb nw nb nw ns t0 t1 t2 t3 t4 ibias ns0 vibsig_dac_core
-xrest vdd vss pd iref ibias bit bitb iout nx na ny nb nw nb ns ns0 nd nd
-+ vibsig_dac_rest
+xrest vdd vss pd iref ibias bitq iout nx nw ns ns0 nd nd vibsig_dac_rest
+xq2 vss nb nb pnpMPA a=5.3p p=32.12u ac=40p pc=26u
+xq0c vss ny na pnpMPA a=5.3p p=32.12u ac=40p pc=26u
 .ends vibsig_dac_source
 
 vdd vdd 0 {vdd}
 vpd pd 0 0
 
-* bit high through the kit drivers, code 16
+* bit high through 1 kOhm, code 16
 vdata data 0 {vdd}
-xbit bit data vdd 0 sg13g2_buf_1
-xbitb bitb data vdd 0 sg13g2_inv_1
+rbitq data bitq 1k
 vt4 t4 0 {vdd}
 vt3 t3 0 0
 vt2 t2 0 0
@@ -28,7 +28,7 @@ ibias vdd ibias 1u
 ribias vdd ibias 100meg
 vout out 0 dc 0.45 ac 1
 vsense out iout 0
-xdut vdd 0 pd iref ibias bit bitb t0 t1 t2 t3 t4 iout vibsig_dac
+xdut vdd 0 pd iref ibias bitq t0 t1 t2 t3 t4 iout vibsig_dac
 
 * well on the source, fed by sources of its own
 iref2 iref2 0 2u
@@ -37,7 +37,7 @@ ibias2 vdd ibias2 1u
 ribias2 vdd ibias2 100meg
 vout2 out2 0 dc 0.45 ac 1
 vsense2 out2 iout2 0
-xsource vdd 0 pd iref2 ibias2 bit bitb t0 t1 t2 t3 t4 iout2 vibsig_dac_source
+xsource vdd 0 pd iref2 ibias2 bitq t0 t1 t2 t3 t4 iout2 vibsig_dac_source
 
 .nodeset v(xdut.nx)={vdd-0.6} v(xdut.ny)={vdd-0.5} v(xdut.na)={vdd-0.25} v(xdut.nb)={vdd-0.25}
 .nodeset v(xdut.nw)={vdd-0.52}

@@ -12,10 +12,9 @@ ibint vdd ibint 1u
 ribint vdd ibint 100meg
 vcm vcm 0 {0.375*vdd}
 
-* bit through the kit drivers, code 16
+* bit through 1 kOhm, code 16
 vdata data 0 {vdd}
-xbit bit data vdd 0 sg13g2_buf_1
-xbitb bitb data vdd 0 sg13g2_inv_1
+rbitq data bitq 1k
 vt4 t4 0 {vdd}
 vt3 t3 0 0
 vt2 t2 0 0
@@ -32,7 +31,9 @@ xint1 vdd 0 pd rst ibint vcm iin x1 vibsig_int1
 * the dac as in vibsig_dac, with the two joins that close its loops opened by probes:
 * the boost amplifier's output to the cascode's gate and well, and the dump node to the servo's input
 xcore vdd 0 nx na ny nb nwb nwb amp ns t0 t1 t2 t3 t4 ibias ns0 vibsig_dac_core
-xrest vdd 0 pd iref ibias bit bitb iin nx na ny nb nwb nwb ns ns0 ndb nd vibsig_dac_rest
+xrest vdd 0 pd iref ibias bitq iin nx nwb ns ns0 ndb nd vibsig_dac_rest
+xq2 0 nwb nb pnpMPA a=5.3p p=32.12u ac=40p pc=26u
+xq0c 0 ny na pnpMPA a=5.3p p=32.12u ac=40p pc=26u
 vinjb nwb amp dc 0 ac 0
 iinjb 0 nwb dc 0 ac 0
 vinjs ndb nd dc 0 ac 0

@@ -10,10 +10,9 @@ rref iref 0 100meg
 ibias vdd ibias 1u
 ribias vdd ibias 100meg
 
-* bit high through the kit drivers, code 16
+* bit high through 1 kOhm, code 16
 vdata data 0 {vdd}
-xbit bit data vdd 0 sg13g2_buf_1
-xbitb bitb data vdd 0 sg13g2_inv_1
+rbitq data bitq 1k
 vt4 t4 0 {vdd}
 vt3 t3 0 0
 vt2 t2 0 0
@@ -22,7 +21,7 @@ vt0 t0 0 0
 
 vout out 0 dc 0.45 ac 1
 vsense out iout 0
-xdut vdd 0 pd iref ibias bit bitb t0 t1 t2 t3 t4 iout vibsig_dac
+xdut vdd 0 pd iref ibias bitq t0 t1 t2 t3 t4 iout vibsig_dac
 
 * each output level starts its operating point afresh, so the mirror and its loops get a start
 .nodeset v(xdut.nx)={vdd-0.65} v(xdut.ny)={vdd-0.55} v(xdut.na)={vdd-0.24} v(xdut.nb)={vdd-0.24}

@@ -29,13 +29,10 @@ rclock clocksource clk 1k
 vpattern patternsource 0 pulse(0 {vdd} {start+period/2} {edge} {edge} {high} {repeat})
 rpattern patternsource q 1k
 
-* retiming on the falling clock edge and the bit drivers, as at the top level
+* retiming on the falling clock edge, as at the top level; the bit drivers are the dac's own
 xclockb clkb clk vdd 0 sg13g2_inv_1
 xretime bitq clkb q vdd vdd 0 sg13g2_dfrbpq_1
-xbit bit bitq vdd 0 sg13g2_buf_1
-xbitb bitb bitq vdd 0 sg13g2_inv_1
-xwbit bit 0 cparasitic c=8f
-xwbitb bitb 0 cparasitic c=8f
+xwbitq bitq 0 cparasitic c=8f
 
 * integrator released from reset before the first step
 vreset resetsource 0 pwl(0 0 {start/2} 0 {start/2+edge} {vdd})
@@ -48,7 +45,7 @@ vt2 t2 0 0
 vt1 t1 0 0
 vt0 t0 0 0
 
-xdut vdd 0 pd iref ibias bit bitb t0 t1 t2 t3 t4 iout vibsig_dac
+xdut vdd 0 pd iref ibias bitq t0 t1 t2 t3 t4 iout vibsig_dac
 vsense iout iin 0
 xint1 vdd 0 pd rst ibint vcm iin x1 vibsig_int1
 

@@ -28,8 +28,7 @@ ibias vdd ibias 1u
 ribias vdd ibias 100meg
 
 * bit high, output held at vcm by the first integrator
-vbit bit 0 {{vdd}}
-vbitb bitb 0 0
+vbitq bitq 0 {{vdd}}
 vout out 0 {{0.375*vdd}}
 vsense iout out 0
 
@@ -38,7 +37,7 @@ vt1 t1 0 0
 vt2 t2 0 0
 vt3 t3 0 0
 vt4 t4 0 0
-xdut vdd 0 pd iref ibias bit bitb t0 t1 t2 t3 t4 iout vibsig_dac
+xdut vdd 0 pd iref ibias bitq t0 t1 t2 t3 t4 iout vibsig_dac
 
 * every code starts its operating point afresh, so the nets of the mirror and its loops get a start
 .nodeset v(xdut.nx)={{vdd-0.6}} v(xdut.ny)={{vdd-0.5}} v(xdut.na)={{vdd-0.25}} v(xdut.nb)={{vdd-0.25}}

@@ -1,4 +1,4 @@
-int1 loop gain, gain and swing, loaded by int2
+int1 loop gain, gain and swing, loaded by int2's input
 
 vdd vdd 0 {vdd}
 vsupply supply 0 {vdd}
@@ -7,8 +7,6 @@ vcm vcm 0 {0.375*vdd}
 * bias currents as delivered by vibsig_bias
 ib1 vdd ib1 1u
 rb1 vdd ib1 100meg
-ib2 vdd ib2 1u
-rb2 vdd ib2 100meg
 
 * sensor at zero current, with its capacitance and leakage
 isens iin 0 0
@@ -25,10 +23,13 @@ vexc vcm plus dc 0 ac 1
 rdc x1 iin 10meg
 itest 0 iin 0
 
-* int2 as the load, held in reset so that r2 ends in its virtual ground
-vhigh high 0 {vdd}
 xdut supply 0 0 0 ib1 plus iin x1 vibsig_int1
-xload vdd 0 0 high ib2 vcm x1 0 x2 vibsig_int2
+
+* int2's input as the load: its r2 into the virtual ground that its loop holds at vcm.
+* its pair's gate is taken on x1, because the source here would short it.
+xr2 x1 vg 0 rhigh w=0.5u l={312k/1360*0.42u}
+vvg vg 0 {0.375*vdd}
+xgate2 x1 0 cparasitic c=20f
 
 * the dc sweep needs node voltages to the microvolt for the incremental gain
 .option reltol=1e-6

@@ -4,7 +4,7 @@ vdd vdd 0 {vdd}
 
 * blocks of the signal path, the second integrator held in reset as the first one's load
 xbias vdd 0 pd vcm ib_dac ib_int1 ib_int2 vibsig_bias
-xdac vdd 0 pd iref ib_dac bit bitb t0 t1 t2 t3 t4 iout vibsig_dac
+xdac vdd 0 pd iref ib_dac bitq t0 t1 t2 t3 t4 iout vibsig_dac
 xint1 vdd 0 pd rst1 ib_int1 vcm iin x1 vibsig_int1
 xint2 vdd 0 pd rst2 ib_int2 vcm x1 fb x2 vibsig_int2
 xwiin iin 0 cparasitic c=25f
@@ -28,8 +28,7 @@ rdc iin x1 100meg
 * static controls through 1 kOhm: on, bit high, code 16
 vhigh high 0 {vdd}
 rpd 0 pd 1k
-rbit high bit 1k
-rbitb 0 bitb 1k
+rbitq high bitq 1k
 rfb 0 fb 1k
 rt4 high t4 1k
 rt3 0 t3 1k

@@ -1,113 +1,20 @@
 import os
 import sys
 
-KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "python")
-sys.path[:0] = [KIT, os.path.join(KIT, "pycell4klayout-api", "source", "python")]
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-import klayout.db as db  # noqa: E402
-import klayout.lay as lay  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401
+from draw import ROOT, Drawing, snap  # noqa: E402
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 GDS = os.path.join(ROOT, "build", "layout", "vibsig_dac_core.gds")
 PNG = os.path.join(ROOT, "doc", "layout_core.png")
 
-LAYERS = {
-    "GatPoly": 5, "NWell": 31, "Metal1": 8, "Metal2": 10, "Metal3": 30, "Metal4": 50, "Metal5": 67, "TopMetal1": 126,
-}
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
-PIN = 2
-
-layout = db.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("vibsig_dac_core")
-library = db.Library.library_by_name("SG13_dev")
-variants = {}
+drawing = Drawing("vibsig_dac_core")
+place, box, wire, via, label, resistor = (
+    drawing.place, drawing.box, drawing.wire, drawing.via, drawing.label, drawing.resistor)
 
 
-# helpers
-
-def snap(value):
-    return round(value / 0.005) * 0.005
-
-
-def pcell(name, **params):
-    key = (name, tuple(sorted(params.items())))
-    if key not in variants:
-        declaration = library.layout().pcell_declaration(name)
-        values = {p.name: params.get(p.name, p.default) for p in declaration.get_parameters()}
-        variants[key] = layout.create_cell(name, "SG13_dev", values)
-    return variants[key]
-
-
-def place(name, x, y, rotation=0, **params):
-    cell = pcell(name, **params)
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(rotation, False, snap(x), snap(y))))
-    return cell
-
-
-def box(layer, x1, y1, x2, y2, purpose=0):
-    top.shapes(layout.layer(LAYERS[layer], purpose)).insert(
-        db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2))))
-
-
-def wire(layer, start, end, width=0.3):
-    (x1, y1), (x2, y2) = start, end
-    half = width / 2
-    box(layer, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
-
-
-def via(bottom, top_layer, x, y, columns=1, rows=1, pad=(0.3, 0.5)):
-    place("via_stack", x, y, b_layer=bottom, t_layer=top_layer, vn_columns=columns, vn_rows=rows)
-    # a lone via stack leaves its middle metals under the minimum area
-    if bottom in METALS and top_layer in METALS:
-        for layer in METALS[METALS.index(bottom) + 1:METALS.index(top_layer)]:
-            box(layer, x - pad[0] / 2, y - pad[1] / 2, x + pad[0] / 2, y + pad[1] / 2)
-
-
-def label(layer, text, x, y):
-    box(layer, x - 0.1, y - 0.1, x + 0.1, y + 0.1, PIN)
-    top.shapes(layout.layer(LAYERS[layer], PIN)).insert(db.DText(text, db.DTrans(db.DVector(snap(x), snap(y)))))
-
-
-# body from (x, y) along y, or along x when horizontal; returns the centres of both heads
-def resistor(kind, x, y, length, width, horizontal=False):
-    if horizontal:
-        place(kind, x + length, y, rotation=1, w=f"{width:g}u", l=f"{length:.2f}u")
-        return (x - 0.28, y + width / 2), (x + length + 0.28, y + width / 2)
-    place(kind, x, y, w=f"{width:g}u", l=f"{length:.2f}u")
-    return (x + width / 2, y - 0.28), (x + width / 2, y + length + 0.28)
-
-
-# gate fingers joined by a contacted poly bar above or below the active
-class Mos:
-    def __init__(self, kind, x, y, w, l, ng=1, gate="top", contacts=None, contacted=True):
-        place(kind, x, y, w=f"{w:g}u", l=f"{l:g}u", ng=str(ng))
-        self.finger = snap(w / ng)
-        self.pitch = l + 0.38
-        self.x, self.y = x, y
-        self.strips = [x + 0.15 + k * self.pitch for k in range(ng + 1)]
-        self.right = x + ng * self.pitch + 0.30
-        self.top = y + self.finger
-        left, right = x + 0.34, x + 0.34 + (ng - 1) * self.pitch + l
-        if gate == "top":
-            box("GatPoly", left, self.top + 0.10, right, self.top + 0.50)
-            self.gate_y = self.top + 0.32
-        else:
-            box("GatPoly", left, y - 0.50, right, y - 0.10)
-            self.gate_y = y - 0.32
-        self.gate_x = (left + right) / 2
-        self.gate = (self.gate_x, self.gate_y)
-        self.middle = y + self.finger / 2
-        if not contacted:
-            return
-        count = contacts or max(1, min(8, int((right - left - 0.30) / 0.34) + 1))
-        via("GatPoly", "Metal1", self.gate_x, self.gate_y, columns=count)
-        half = (count * 0.34 - 0.18) / 2 + 0.05
-        # a single contact's pad is stretched away from the active to reach the minimum area
-        reach = 0.23 if count == 1 else 0.13
-        low, high = (0.13, reach) if gate == "top" else (reach, 0.13)
-        box("Metal1", self.gate_x - half, self.gate_y - low, self.gate_x + half, self.gate_y + high)
+def Mos(*args, **options):
+    return drawing.mos(*args, **options)
 
 
 # mirror array
@@ -475,15 +382,8 @@ via("Metal3", "Metal4", GATE_COLUMNS[1], GATE_TOP)
 label("Metal1", "nx", units[1, 1].x + 1.0, units[1, 1].gate_y)
 label("Metal1", "vdd", rail, 40.0)
 
-os.makedirs(os.path.dirname(GDS), exist_ok=True)
-layout.write(GDS)
+drawing.write(GDS)
 
 # picture for the documentation, on request
-if "--picture" not in sys.argv[1:]:
-    sys.exit(0)
-view = lay.LayoutView()
-view.load_layout(GDS)
-view.load_layer_props(os.path.join(KIT, "..", "tech", "sg13g2.lyp"))
-view.max_hier()
-view.zoom_fit()
-view.save_image(PNG, 1000, 560)
+if "--picture" in sys.argv[1:]:
+    drawing.picture(GDS, PNG)

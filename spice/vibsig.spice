@@ -7,21 +7,20 @@
 
 * analog blocks
 xbias vdd vss pd vcm ib_dac ib_int1 ib_int2 vibsig_bias
-xdac vdd vss pd iref ib_dac bit bitb t0 t1 t2 t3 t4 iin vibsig_dac
+xdac vdd vss pd iref ib_dac bitq t0 t1 t2 t3 t4 iin vibsig_dac
 xint1 vdd vss pd rst ib_int1 vcm iin x1 vibsig_int1
 xint2 vdd vss pd rst ib_int2 vcm x1 fb x2 vibsig_int2
 xcomp vdd vss gclk vcm x2 q qb vibsig_comp
 
 * clock gate, control logic, retime flop and drivers
-xdigital vdd vss clk pd q gclk rst bit bitb fb bs ready vibsig_digital
+xdigital vdd vss clk pd q gclk rst bitq fb bs ready vibsig_digital
 
 * estimated wire loads
 xwiin iin vss cparasitic c=25f
 xwx1 x1 vss cparasitic c=15f
 xwx2 x2 vss cparasitic c=15f
 xwvcm vcm vss cparasitic c=40f
-xwbit bit vss cparasitic c=8f
-xwbitb bitb vss cparasitic c=8f
+xwbitq bitq vss cparasitic c=8f
 xwfb fb vss cparasitic c=10f
 xwq q vss cparasitic c=5f
 xwclk gclk vss cparasitic c=10f

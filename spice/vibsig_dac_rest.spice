@@ -1,7 +1,6 @@
 * dac periphery: steering, leg switches, dump-node servo, bias and power-down
 
-.subckt vibsig_dac_rest vdd vss pd iref ibias bit bitb iout
-+ nx na ny nb nw well ns ns0 sense nd
+.subckt vibsig_dac_rest vdd vss pd iref ibias bitq iout nx nw ns ns0 sense nd
 
 * power-down inverter
 xpdp pdb pd vdd vdd sg13_lv_pmos w=0.5u l=0.5u  $ slow edges are fine, long for low leakage
@@ -11,17 +10,20 @@ xpdn pdb pd vss vss sg13_lv_nmos w=0.5u l=0.5u
 xref nx pdb nr vss sg13_lv_nmos w=0.5u l=4u
 xref2 nr pdb iref vss sg13_lv_nmos w=0.5u l=4u
 
-* vertical pnp under the forward-biased sources of the cascode and its replica. a mos layout
-* does not extract it, so it sits here on the core's source and well ports
-xq2 vss well nb pnpMPA a=5.3p p=32.12u ac=40p pc=26u  $ area and perimeter of p2's source
-xq0c vss ny na pnpMPA a=5.3p p=32.12u ac=40p pc=26u
+* bit drivers, the kit's buf_1 and inv_1 drawn beside the steering pair
+* only the retimed bit runs from the flop, so the skew of bit against bitb is set here
+xbn1 bitn bitq vss vss sg13_lv_nmos w=0.55u l=0.13u
+xbp1 bitn bitq vdd vdd sg13_lv_pmos w=0.84u l=0.13u
+xbn2 bit bitn vss vss sg13_lv_nmos w=0.74u l=0.13u
+xbp2 bit bitn vdd vdd sg13_lv_pmos w=1.12u l=0.13u
+xbbn bitb bitq vss vss sg13_lv_nmos w=0.74u l=0.13u
+xbbp bitb bitq vdd vdd sg13_lv_pmos w=1.12u l=0.13u
 
 * steering pair
 * its well is tied to the steering node, because with the well at vdd the switch barely
 * conducts at ss, 1.08 V and 0.4 V out
 xsout iout bitb ns ns sg13_lv_pmos w=2u l=0.13u  $ 2 um halves the drop at 0.6 V out
 xsdump nd bit ns ns sg13_lv_pmos w=2u l=0.13u
-xwns ns vss cparasitic c=5f  $ well of the pair
 
 * bias from ibias, nbias is its gate line
 xnb ibias ibias ns0 vss sg13_lv_nmos w=2u l=8u  $ long, so the tail leaks little at ff in power-down

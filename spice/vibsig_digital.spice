@@ -1,6 +1,6 @@
 * vibsig digital section
 
-.subckt vibsig_digital vdd vss clk pd q gclk rst bit bitb fb bs ready
+.subckt vibsig_digital vdd vss clk pd q gclk rst bitq fb bs ready
 
 * clock stopped at the input in power-down
 * an and gate, because the latch-based clock gate keeps its clock stage toggling in power-down
@@ -44,9 +44,7 @@ xretime bitq gclkb q rstb vdd vss sg13g2_dfrbpq_1
 * drivers
 * fb follows the bit's inverse while the integrators are reset, so the comparator's first
 * decision, taken on the edge that releases them, starts the loop from its resting state.
-* pd alone holds fb low
-xbit bit bitq vdd vss sg13g2_buf_1
-xbitb bitb bitq vdd vss sg13g2_inv_1
+* pd alone holds fb low. The dac's own bit drivers sit in its periphery.
 xfb fb bitq pd vdd vss sg13g2_nor2_1
 xbs bs bitq vdd vss sg13g2_buf_1
 

@@ -55,14 +55,18 @@ def test_source_tied_copy_differs_from_the_dac_only_at_the_well():
         match = re.search(rf"^\.subckt {name} (.*?)\n(.*?)^\.ends {name}", text, re.S | re.M)
         assert match, f"no subcircuit {name}"
         lines = re.sub(r"\n\+", " ", match.group(2)).splitlines()
-        return match.group(1).split(), [line.split() for line in lines if line and not line.startswith("*")]
+        return match.group(1).split(), [line.split("$")[0].split() for line in lines if line and not line.startswith("*")]
 
     ports, cells = body(wrapper, "vibsig_dac")
     copy_ports, copy = body(bench, "vibsig_dac_source")
     assert copy_ports == ports
 
-    # the well is the core's eighth port and the rest's fourteenth, both on nb in the copy
+    # the well is the core's eighth port and the cascode pnp's base, both on nb in the copy
     core, rest = (dict((line[-1], line) for line in cells)[name] for name in ("vibsig_dac_core", "vibsig_dac_rest"))
     core_copy, rest_copy = (dict((line[-1], line) for line in copy)[name] for name in ("vibsig_dac_core", "vibsig_dac_rest"))
     assert core_copy == core[:8] + ["nb"] + core[9:]
-    assert rest_copy == rest[:14] + ["nb"] + rest[15:]
+    assert rest_copy == rest
+    pnps, pnps_copy = ({line[0]: line for line in lines if line[0].startswith("xq")} for lines in (cells, copy))
+    assert pnps_copy["xq0c"] == pnps["xq0c"]
+    assert pnps["xq2"][1:4] == ["vss", "nw", "nb"]
+    assert pnps_copy["xq2"] == pnps["xq2"][:2] + ["nb"] + pnps["xq2"][3:]

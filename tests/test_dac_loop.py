@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 # the bench joins the core and the rest as vibsig_dac does, except at the two probes
 OPENED = {
     "vibsig_dac_core": {"nw": "nwb", "well": "nwb", "amp": "amp"},
-    "vibsig_dac_rest": {"nw": "nwb", "well": "nwb", "sense": "ndb"},
+    "vibsig_dac_rest": {"nw": "nwb", "sense": "ndb"},
 }
 PROBES = {
     "vinjb nwb amp dc 0 ac 0",
@@ -47,6 +47,12 @@ def test_bench_joins_the_cells_as_the_wrapper_does():
         assert connections(bench, cell) == expected
     assert PROBES <= {line.strip() for line in bench.splitlines()}
 
+    # the pnp stand-ins of the wrapper, the cascode's on the opened well
+    pnps = {line.split()[0]: line.split()[1:4] for line in unfold(wrapper) if line.startswith("xq")}
+    bench_pnps = {line.split()[0]: line.split()[1:4] for line in unfold(bench) if line.startswith("xq")}
+    assert pnps == {"xq2": ["vss", "nw", "nb"], "xq0c": ["vss", "ny", "na"]}
+    assert bench_pnps == {"xq2": ["0", "nwb", "nb"], "xq0c": ["0", "ny", "na"]}
+
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_worst_servo_in_either_order(order):
@@ -76,3 +82,26 @@ def test_known_loops_from_ngspice(run_ngspice, capsys):
 def test_missing_servo_run_fails(run_ngspice):
     folder = run_ngspice("tian_known_loop.sp")
     assert dac_loop.main([str(folder)]) == 1
+
+
+def test_servo_alone_reads_only_the_servo_runs(run_ngspice, capsys, tmp_path):
+    folder = run_ngspice("tian_known_loop.sp")
+    alone = tmp_path / "alone"
+    for name in dac_loop.SERVO_FOLDERS:
+        (alone / name).mkdir(parents=True)
+        for file in ("tian_v.txt", "tian_i.txt"):
+            shutil.copy(folder / file, alone / name / file)
+    assert dac_loop.main([str(folder)]) == 1
+    capsys.readouterr()
+    assert dac_loop.main(["--servo", str(alone)]) == 0
+    servo = float(re.search(r"^pm_deg = (\S+)", capsys.readouterr().out, re.M).group(1))
+    assert 30.0 < servo < 90.0
+    assert not re.search(r"servo_pm_deg", capsys.readouterr().out)
+
+
+def test_servo_alone_missing_level_fails(run_ngspice, tmp_path):
+    folder = run_ngspice("tian_known_loop.sp")
+    (tmp_path / "servo_high").mkdir()
+    for file in ("tian_v.txt", "tian_i.txt"):
+        shutil.copy(folder / file, tmp_path / "servo_high" / file)
+    assert dac_loop.main(["--servo", str(tmp_path)]) == 1

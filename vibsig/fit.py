@@ -128,8 +128,7 @@ def steer_sample(corner, base, seed):
 def noise_spectrum(corner):
     """Input-referred noise with the DAC switched to the input, and with it switched away."""
     densities = {}
-    for state, replacements in (("on", ()), ("off", (("rbit high bit 1k", "rbit 0 bit 1k"),
-                                                      ("rbitb 0 bitb 1k", "rbitb high bitb 1k")))):
+    for state, replacements in (("on", ()), ("off", (("rbitq high bitq 1k", "rbitq 0 bitq 1k"),))):
         folder = corner.folder / f"noise_dac_{state}"
         run_ngspice(folder, compose("noise.sp", corner.header, corner.netlist, replacements), "noise")
         densities[state] = noise.read_spectrum(folder / "noise.txt")
