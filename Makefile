@@ -2,38 +2,50 @@ PYTHON ?= python3
 CORNER ?= tt_1p20V_27C
 LEVEL ?= 0.25
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+LEAF_CONFIGS := $(filter-out signoff/vibsig.toml,$(CONFIGS))
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 CTRL := build/ctrl
-CORE := build/layout/vibsig_dac_core.gds
-EXTRACTED := build/extracted/vibsig_dac_core
+LEAVES := vibsig_dac_core vibsig_dac_rest vibsig_int1 vibsig_int2 vibsig_comp vibsig_bias
+LAYOUTS := $(LEAVES:%=build/layout/%.gds)
+MERGED := $(LEAVES:%=build/extracted/%_merged.spice)
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 RECORDS := benches/records.toml
 
-.PHONY: all build layout rules picture test signoff ci modulator loop sine powerup mismatch crossings trim overload plots logic clean
+.PHONY: all build layout rules picture test signoff signoff-whole signoff-leaves ci modulator loop sine powerup mismatch crossings trim overload plots logic clean
 .DELETE_ON_ERROR:
 
 all: build
 
-build: $(CTRL)/vibsig_ctrl.spice $(CTRL)/vibsig_ctrl.vvp $(EXTRACTED)_merged.spice
+build: $(CTRL)/vibsig_ctrl.spice $(CTRL)/vibsig_ctrl.vvp $(MERGED)
 	$(PYTHON) -m compileall -q vibsig benches
 
-# drawn dac core, its extraction by signoff, and the form that the benches simulate
-layout: $(CORE)
+# drawn leaves, their extraction by signoff, and the form that the benches simulate
+# couplings under 0.1 fF go to ground except on the nets that carry the loop's signals and the bit's edges
+KEEP_vibsig_dac_core := ns nw well
+KEEP_vibsig_dac_rest := iout ns nw bit bitb
+KEEP_vibsig_int1 := vin vout vcm
+KEEP_vibsig_int2 := vin vout vcm
+KEEP_vibsig_comp := inp inn
+KEEP_vibsig_bias := vcm
 
-$(CORE): layout/vibsig_dac_core.py
-	$(KLAYOUT_PYTHON) layout/vibsig_dac_core.py
+.SECONDARY: $(LAYOUTS) $(LEAVES:%=build/extracted/%.spice)
 
-$(EXTRACTED).spice: $(CORE) spice/vibsig_dac_core.spice
-	signoff extract signoff/vibsig_dac_core.toml vibsig_dac_core
+layout: $(LAYOUTS)
 
-$(EXTRACTED)_merged.spice: $(EXTRACTED).spice vibsig/extracted.py
-	$(PYTHON) -m vibsig.extracted $< --output $@
+build/layout/%.gds: layout/%.py layout/draw.py
+	$(KLAYOUT_PYTHON) $<
 
-rules: $(CORE)
-	$(PYTHON) layout/rules.py $(CORE)
+build/extracted/%.spice: build/layout/%.gds spice/%.spice signoff/%.toml
+	signoff extract signoff/$*.toml $*
 
-picture: $(CORE)
-	$(KLAYOUT_PYTHON) layout/vibsig_dac_core.py --picture
+build/extracted/%_merged.spice: build/extracted/%.spice vibsig/extracted.py
+	$(PYTHON) -m vibsig.extracted $< --lump --keep $(KEEP_$*) --output $@
+
+rules: $(LAYOUTS)
+	@for gds in $(LAYOUTS); do $(PYTHON) layout/rules.py $$gds || exit 1; done
+
+picture: $(LAYOUTS)
+	$(KLAYOUT_PYTHON) layout/picture.py $(LAYOUTS)
 
 # control logic, mapped to the kit's cells and compiled for co-simulation
 $(CTRL)/vibsig_ctrl.json: rtl/vibsig_ctrl.sv rtl/vibsig_ctrl.tcl
@@ -50,13 +62,21 @@ $(CTRL)/vibsig_ctrl.vvp: rtl/vibsig_ctrl.sv
 test: build rules
 	$(PYTHON) -m pytest -q tests
 
+# the leaves' configurations run one after another on one core, beside the whole circuit's
 signoff: build
 	@echo "open items (signoff/pending):"; cat signoff/pending
-	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+	$(MAKE) --no-print-directory -j2 -O signoff-whole signoff-leaves
+
+signoff-whole: build
+	signoff run signoff/vibsig.toml
+
+signoff-leaves: build
+	@for config in $(LEAF_CONFIGS); do echo "signoff run $$config -j 1"; signoff run $$config -j 1 || exit 1; done
 
 # pytest runs beside signoff, which keeps to its own folders under build/signoff
 ci: build rules
-	$(MAKE) --no-print-directory -j2 test signoff
+	@echo "open items (signoff/pending):"; cat signoff/pending
+	$(MAKE) --no-print-directory -j3 -O test signoff-whole signoff-leaves
 
 modulator: build
 	signoff sim signoff/vibsig.toml modulator --corner $(CORNER) --at level=$(LEVEL)

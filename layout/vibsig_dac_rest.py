@@ -26,14 +26,8 @@ GROUPS = [
         ("xsc", 1, 4, "sm", "sm", "vss"),
         ("xse", 1, 4, "sd", "sm", "vss"),
         ("xsdn", 1, 2, "nd", "sd", "vss"),
-        ("xbn1", 0.55, 0.13, "bitn", "bitq", "vss"),
-        ("xbn2", 0.74, 0.13, "bit", "bitn", "vss"),
-        ("xbbn", 0.74, 0.13, "bitb", "bitq", "vss"),
     ]),
     ("vdd", "pmos", [
-        ("xbbp", 1.12, 0.13, "bitb", "bitq", "vdd"),
-        ("xbp2", 1.12, 0.13, "bit", "bitn", "vdd"),
-        ("xbp1", 0.84, 0.13, "bitn", "bitq", "vdd"),
         ("xpdp", 0.5, 0.5, "pdb", "pd", "vdd"),
         ("xpdx", 0.5, 2, "nx", "pdb", "vdd"),
         ("xpdw", 0.5, 0.5, "nw", "pdb", "vdd"),
@@ -51,6 +45,18 @@ GROUPS = [
         ("xsa2", 2, 2, "sm", "sense", "st"),
         ("dummy2", 2, 2, "st", "st", "st"),
     ]),
+    # bit drivers beside the steering pair, so bit and bitb stay a few microns long
+    ("vss", "nmos", [
+        ("xbn1", 0.55, 0.13, "bitn", "bitq", "vss"),
+        ("xbn2", 0.74, 0.13, "bit", "bitn", "vss"),
+        ("xbbn", 0.74, 0.13, "bitb", "bitq", "vss"),
+    ]),
+    ("vdd", "pmos", [
+        ("xbp1", 0.84, 0.13, "bitn", "bitq", "vdd"),
+        ("xbp2", 1.12, 0.13, "bit", "bitn", "vdd"),
+        ("xbbp", 1.12, 0.13, "bitb", "bitq", "vdd"),
+    ]),
+
     # steering pair, its well on the steering node
     ("ns", "pmos", [
         ("dummy3", 2, 0.13, "ns", "ns", "ns"),
@@ -60,11 +66,13 @@ GROUPS = [
     ]),
 ]
 
-# one horizontal metal2 track a net under the row, the quiet nets nearest the devices and iout,
-# ns and nd apart from the bit lines
+# one horizontal metal2 track a net under the row. The bit lines come first, so the steering
+# pair's gates reach them in a few microns: 16 fF on each bit line, a track's length away, put
+# 1.5 fC into iin at each rising step at ss. vss runs between bit and bitb, whose 1.9 fF of
+# coupling on neighbouring tracks slowed both edges, and bitq, which rises with bit, beside bit.
 TRACKS = [
-    "vss", "ns0", "ibias", "pbias", "sm", "sd", "st", "sense", "nd", "iout", "ns", "vdd",
-    "nx", "nr", "iref", "nc", "nw", "sz", "pd", "pdb", "bitq", "bitn", "bit", "bitb",
+    "bitb", "vss", "bit", "bitq", "bitn", "ns0", "ibias", "pbias", "sm", "sd", "st", "sense", "nd",
+    "iout", "ns", "vdd", "nx", "nr", "iref", "nc", "nw", "sz", "pd", "pdb",
 ]
 GAP = 0.9
 GROUP_GAP = 3.0

@@ -69,3 +69,58 @@ def test_missing_or_empty_file_fails(tmp_path):
     assert extracted.main([str(tmp_path / "none.spice"), "--output", str(tmp_path / "out.spice")]) == 1
     (tmp_path / "empty.spice").write_text("* nothing\n")
     assert extracted.main([str(tmp_path / "empty.spice"), "--output", str(tmp_path / "out.spice")]) == 1
+
+
+COUPLED = """* cell, extracted by Magic
+.subckt cell vdd vss a b c
+X0 a b c vss sg13_lv_nmos ad=1p pd=6u as=1p ps=6u w=2u l=1u pre_layout=0
+Cw0 a b 0.05f
+Cw1 b c 2e-16
+Cw2 a c 3e-17
+Cw3 a vss 1e-15
+Cw4 vss b 4e-15
+Cw5 c a 0.08f
+.ends cell
+"""
+
+
+def capacitances(text):
+    """Total capacitance at each net, counting every capacitor that touches it."""
+    totals = {}
+    for line in text.splitlines():
+        if line.startswith("C"):
+            _, a, b, farads = line.split()
+            for net in (a, b):
+                totals[net] = totals.get(net, 0.0) + extracted.value(farads)
+    return totals
+
+
+def test_small_couplings_go_to_ground_and_keep_each_net_total():
+    lumped = extracted.lump(COUPLED)
+    lines = [line.split() for line in lumped.splitlines() if line.startswith("C")]
+    assert all("vss" in words[1:3] for words in lines[:-1])
+    assert ["Cw1", "b", "c", "2e-16"] in lines
+    totals, before = capacitances(lumped), capacitances(COUPLED)
+    for net in ("a", "b", "c"):
+        assert totals[net] == pytest.approx(before[net])
+    ground = {words[1]: extracted.value(words[3]) for words in lines if words[2] == "vss"}
+    assert ground == pytest.approx({"a": 1e-15 + 0.05e-15 + 0.03e-15 + 0.08e-15, "b": 4.05e-15,
+                                    "c": 0.11e-15})
+    assert lumped.index("Cg0") < lumped.index(".ends")
+
+
+def test_kept_net_keeps_its_couplings():
+    lumped = extracted.lump(COUPLED, keep={"c"})
+    lines = [line.split() for line in lumped.splitlines() if line.startswith("C")]
+    assert ["Cw2", "a", "c", "3e-17"] in lines
+    assert ["Cw5", "c", "a", "0.08f"] in lines
+    ground = {words[1]: extracted.value(words[3]) for words in lines if words[2] == "vss"}
+    assert ground["a"] == pytest.approx(1.05e-15)
+    assert "c" not in ground
+
+
+def test_garbled_capacitor_fails():
+    with pytest.raises(ValueError):
+        extracted.lump(COUPLED.replace("Cw0 a b 0.05f", "Cw0 a b"))
+    with pytest.raises(ValueError):
+        extracted.lump(COUPLED.replace("Cw0 a b 0.05f", "Cw0 a b junk"))

@@ -4,7 +4,10 @@ Magic gives every drawn unit of a common-centroid array as a device of its
 own, and every dummy too. This writes the same subcircuit with the units
 that share all four nets and their size merged into one device of as many
 fingers, and with the dummies whose four terminals sit on one net left out.
-Wiring capacitances, resistors and every other line are kept as they are.
+With ``--lump``, coupling capacitances below 0.1 fF go to ground on both of
+their nets, except where a net named by ``--keep`` takes part, and each net's
+capacitances to ground are summed into one. Resistors and every other line
+are kept as they are.
 """
 
 import argparse
@@ -107,10 +110,47 @@ def merge(text):
     return "\n".join(lines) + "\n"
 
 
+def parse_capacitor(line):
+    words = line.split()
+    if len(words) != 4:
+        raise ValueError(f"not a capacitor: {line!r}")
+    return words[1], words[2], value(words[3])
+
+
+def lump(text, keep=(), ground="vss", threshold=0.1e-15):
+    """The netlist with small couplings moved to ground and each net's ground capacitance in one line."""
+    out, to_ground, first = [], OrderedDict(), None
+    for line in logical_lines(text):
+        if line[:1] not in "Cc":
+            out.append(line)
+            continue
+        a, b, farads = parse_capacitor(line)
+        if farads < 0:
+            raise ValueError(f"negative capacitance: {line!r}")
+        if first is None:
+            first = len(out)
+        if a == b:
+            continue
+        if ground in (a, b):
+            net = b if a == ground else a
+            to_ground[net] = to_ground.get(net, 0.0) + farads
+        elif farads < threshold and a not in keep and b not in keep:
+            for net in (a, b):
+                to_ground[net] = to_ground.get(net, 0.0) + farads
+        else:
+            out.append(line)
+    if first is None:
+        return "\n".join(out) + "\n"
+    summed = [f"Cg{index} {net} {ground} {farads:.6g}" for index, (net, farads) in enumerate(to_ground.items())]
+    return "\n".join(out[:first] + summed + out[first:]) + "\n"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("netlist")
     parser.add_argument("--output", required=True)
+    parser.add_argument("--lump", action="store_true", help="move small couplings to ground")
+    parser.add_argument("--keep", nargs="*", default=[], help="nets whose couplings all stay")
     args = parser.parse_args(argv)
     try:
         with open(args.netlist) as handle:
@@ -118,6 +158,8 @@ def main(argv=None):
         if ".subckt" not in text.lower():
             raise ValueError(f"{args.netlist}: no subcircuit")
         merged = merge(text)
+        if args.lump:
+            merged = lump(merged, keep=set(args.keep))
     except (OSError, ValueError) as error:
         print(f"extracted: {error}", file=sys.stderr)
         return 1
