@@ -108,6 +108,14 @@ overload: build
 	signoff sim $(RECORDS) overload --corner $(CORNER) -D run=overload-$(CORNER) \
 		--out build/records/overload-$(CORNER)
 
+# the wake-up at 5 and 95 % of full scale in a longer run, and at the row's levels, at ss and ff
+.PHONY: wakeup-ends
+wakeup-ends: build
+	signoff sim $(RECORDS) wakeup_ends --corner ss_1p08V_m20C,ff_1p32V_85C --at level=0.05,0.95 \
+		--at window=120e-6 -j 2 -D run=wakeup-ends --out build/records/wakeup-ends
+	signoff sim $(RECORDS) wakeup --corner ss_1p08V_m20C,ff_1p32V_85C --at level=0.125,0.875 -j 2 \
+		-D run=wakeup-rows --out build/records/wakeup-rows
+
 # the datasheet's curves in doc/, from runs of their own in build/records/plots
 plots: build
 	$(PYTHON) doc/plots.py

@@ -16,17 +16,24 @@ vmint2 ib_int2 lint2 0
 xlint2 lint2 lint2 0 0 sg13_lv_nmos w=2u l=2u
 xwvcm vcm 0 cparasitic c=40f
 
+* copy of the start-up device on its terminal voltages, because extraction renumbers the
+* cell's own devices and leaves none to probe by name
+epb rpb 0 xbias.pb 0 1
+ekick rkick 0 xbias.kick 0 1
+en1 rn1 0 xbias.n1 0 1
+xrstart rpb rkick rn1 0 sg13_lv_nmos w=0.15u l=0.13u
+
 .option method=gear reltol=1e-3
 .tran 10n 200u 0 20n
 
 .control
 set wr_vecnames
 set wr_singlescale
-save v(vdd) v(pd) v(vcm) i(vsup) i(vmdac) i(vmint1) i(vmint2) @n.xbias.xstart.nsg13_lv_nmos[ids]
+save v(vdd) v(pd) v(vcm) i(vsup) i(vmdac) i(vmint1) i(vmint2) @n.xrstart.nsg13_lv_nmos[ids]
 run
 
 * current of the start-up device, which must vanish once the core runs
-let istart = @n.xbias.xstart.nsg13_lv_nmos[ids]
+let istart = @n.xrstart.nsg13_lv_nmos[ids]
 wrdata bias_startup.txt v(vdd) v(pd) v(vcm) i(vsup) istart i(vmdac) i(vmint1) i(vmint2)
 .endc
 .end

@@ -12,10 +12,11 @@
 * Both edges, where the flip-flops switch: marks at 0.5, 1, 2 and 3 ns after the edge.
 vbk1 bk1 0 pulse(0 1 0.5005u 0.5n 1n 1n 0.5u)
 rbk1 bk1 0 1meg
-* Rising edge, where the comparator regenerates 3 ns (ff) to 27 ns (ss) after the edge:
-* a mark every 0.5 ns from 2 to 27.5 ns, then at 30, 40, 41 and 51 ns. The marks past 10 ns
+* Rising edge, where the comparator regenerates 3 ns (ff) to 28.3 ns (ss, drawn comparator
+* extracted, comp_check) after the edge: a mark every 0.5 ns from 2 to 31.5 ns, then at 34, 44,
+* 45 and 55 ns. The marks past 10 ns
 * are placed only at a supply below 1.15 V, which the ss corner's 1.08 V is. At the tt and
-* ff corners, at 1.2 and 1.32 V, the comparator resolves within 6 ns (comp_check), and there
+* ff corners, at 1.2 and 1.32 V, the comparator resolves within 7.2 ns (comp_check), and there
 * the late marks made up half of a modulator run's time points.
 .param late_marks={vdd < 1.15 ? 0.51u : 1}
 vbd2 bd2 0 pulse(0 1 0.502u 0.5n 0.5n 0.5n 1u)
@@ -44,7 +45,11 @@ vbd24 bd24 0 pulse(0 1 {late_marks+0.014u} 0.5n 0.5n 0.5n 1u)
 rbd24 bd24 0 1meg
 vbd26 bd26 0 pulse(0 1 {late_marks+0.016u} 0.5n 0.5n 0.5n 1u)
 rbd26 bd26 0 1meg
-vbk4 bk4 0 pulse(0 1 {late_marks+0.02u} 10n 10n 1n 1u)
+vbd28 bd28 0 pulse(0 1 {late_marks+0.018u} 0.5n 0.5n 0.5n 1u)
+rbd28 bd28 0 1meg
+vbd30 bd30 0 pulse(0 1 {late_marks+0.02u} 0.5n 0.5n 0.5n 1u)
+rbd30 bd30 0 1meg
+vbk4 bk4 0 pulse(0 1 {late_marks+0.024u} 10n 10n 1n 1u)
 rbk4 bk4 0 1meg
 * Release from power-down at 2.2 us, where the logic's switched supply and the dac's mirror
 * come up: a mark every 1 ns for 200 ns.

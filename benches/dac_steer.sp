@@ -29,10 +29,11 @@ rclock clocksource clk 1k
 vpattern patternsource 0 pulse(0 {vdd} {start+period/2} {edge} {edge} {high} {repeat})
 rpattern patternsource q 1k
 
-* retiming on the falling clock edge, as at the top level; the bit drivers are the dac's own
+* retiming on the falling clock edge and the line to the dac, as at the top level
 xclockb clkb clk vdd 0 sg13g2_inv_1
-xretime bitq clkb q vdd vdd 0 sg13g2_dfrbpq_1
-xwbitq bitq 0 cparasitic c=8f
+xretime bitr clkb q vdd vdd 0 sg13g2_dfrbpq_1
+xbitq bitq bitr vdd 0 sg13g2_buf_8
+xwbitq bitq 0 cparasitic c=115f
 
 * integrator released from reset before the first step
 vreset resetsource 0 pwl(0 0 {start/2} 0 {start/2+edge} {vdd})
@@ -60,7 +61,9 @@ xint1 vdd 0 pd rst ibint vcm iin x1 vibsig_int1
 .csparam window_stop={start+period/2+4*period*(settle+counted)}
 .csparam steps={counted}
 
-.option method=gear reltol=1e-4 chgtol=1e-16 trtol=1 klu
+* the 100 GOhm node shunt, as in the modulator deck, gets every mismatch sample an operating
+* point; it moves the charge of a step by well under 0.01 fC
+.option method=gear reltol=1e-4 chgtol=1e-16 trtol=1 rshunt=1e11 klu
 .save i(vsense)
 .include $ROOT/benches/dac_steer_measure.inc
 .end

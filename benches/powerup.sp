@@ -34,13 +34,14 @@ xdut vdd 0 iin iref clk pd t0 t1 t2 t3 t4 bs ready vibsig
 * a node shunt of 100 gohm as in modulator, and a junction gmin of 1e-11 s: with pd low the run
 * stopped with "timestep too small" at the dac's pnp at 73.9 us (0.8 v supply) with the default 1e-12 s
 .include $ROOT/benches/clock_steps.inc
+.include $ROOT/benches/bias_copy.inc
 .option method=gear reltol=1e-3 chgtol=1e-14 trtol=1 rshunt=1e11 gmin=1e-11
-.save v(vdd) v(pd) v(xdut.x1) v(xdut.x2) v(ready) v(bs) v(xdut.rst) @n.xdut.xbias.xpdac.nsg13_lv_pmos[ids]
+.save v(vdd) v(pd) v(xdut.x1) v(xdut.x2) v(ready) v(bs) v(xdut.rst) i(vcopy)
 .tran 20n {release+100u}
 
 .control
 run
-let ibias = @n.xdut.xbias.xpdac.nsg13_lv_pmos[ids]
+let ibias = i(vcopy)
 set wr_singlescale
 set wr_vecnames
 wrdata powerup.txt v(vdd) v(pd) ibias v(xdut.x1) v(xdut.x2) v(ready) v(bs) v(xdut.rst)

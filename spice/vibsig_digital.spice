@@ -39,13 +39,16 @@ xready ready readyi vdd vss sg13g2_buf_1
 * retime on the falling edge, reset with the integrators
 * a pd edge while clk is high only shortens one comparator cycle, and rst holds the flop then
 xclkn gclkb gclk vdd vss sg13g2_inv_1
-xretime bitq gclkb q rstb vdd vss sg13g2_dfrbpq_1
+xretime bitr gclkb q rstb vdd vss sg13g2_dfrbpq_1
 
 * drivers
 * fb follows the bit's inverse while the integrators are reset, so the comparator's first
 * decision, taken on the edge that releases them, starts the loop from its resting state.
-* pd alone holds fb low. The dac's own bit drivers sit in its periphery.
-xfb fb bitq pd vdd vss sg13g2_nor2_1
-xbs bs bitq vdd vss sg13g2_buf_1
+* pd alone holds fb low. The dac's own bit drivers sit in its periphery, at the far end of the
+* macro, and a strong buffer drives the long line there. The edge of a buf_2 on its 115 fF put
+* 0.52 fC into iin at a rising step at ss, against 0.28 fC with this one (about 3 nA of leakage).
+xfb fb bitr pd vdd vss sg13g2_nor2_1
+xbs bs bitr vdd vss sg13g2_buf_1
+xbitq bitq bitr vdd vss sg13g2_buf_8
 
 .ends vibsig_digital
