@@ -7,6 +7,11 @@ xcore vdd vss nx na ny nb nw nb nw ns t0 t1 t2 t3 t4 ibias ns0 vibsig_dac_core
 xrest vdd vss pd iref ibias bitq iout nx nw ns ns0 nd nd vibsig_dac_rest
 xq2 vss nb nb pnpMPA a=5.3p p=32.12u ac=40p pc=26u
 xq0c vss ny na pnpMPA a=5.3p p=32.12u ac=40p pc=26u
+xwns ns vss cparasitic c=6f
+xwnx nx vss cparasitic c=22f
+xwnw nw vss cparasitic c=18f
+xwns0 ns0 vss cparasitic c=26f
+xwibias ibias vss cparasitic c=34f
 .ends vibsig_dac_source
 
 vdd vdd 0 {vdd}

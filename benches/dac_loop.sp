@@ -34,6 +34,11 @@ xcore vdd 0 nx na ny nb nwb nwb amp ns t0 t1 t2 t3 t4 ibias ns0 vibsig_dac_core
 xrest vdd 0 pd iref ibias bitq iin nx nwb ns ns0 ndb nd vibsig_dac_rest
 xq2 0 nwb nb pnpMPA a=5.3p p=32.12u ac=40p pc=26u
 xq0c 0 ny na pnpMPA a=5.3p p=32.12u ac=40p pc=26u
+xwns ns 0 cparasitic c=6f
+xwnx nx 0 cparasitic c=22f
+xwnw nwb 0 cparasitic c=18f
+xwns0 ns0 0 cparasitic c=26f
+xwibias ibias 0 cparasitic c=34f
 vinjb nwb amp dc 0 ac 0
 iinjb 0 nwb dc 0 ac 0
 vinjs ndb nd dc 0 ac 0

@@ -33,7 +33,7 @@ rpattern patternsource q 1k
 xclockb clkb clk vdd 0 sg13g2_inv_1
 xretime bitr clkb q vdd vdd 0 sg13g2_dfrbpq_1
 xbitq bitq bitr vdd 0 sg13g2_buf_8
-xwbitq bitq 0 cparasitic c=115f
+xwbitq bitq 0 cparasitic c=110f
 
 * integrator released from reset before the first step
 vreset resetsource 0 pwl(0 0 {start/2} 0 {start/2+edge} {vdd})

@@ -15,14 +15,17 @@ xcomp vdd vss gclk vcm x2 q qb vibsig_comp
 * clock gate, control logic, retime flop and drivers
 xdigital vdd vss clk pd q gclk rst bitq fb bs ready vibsig_digital
 
-* estimated wire loads
-xwiin iin vss cparasitic c=25f
-xwx1 x1 vss cparasitic c=15f
-xwx2 x2 vss cparasitic c=15f
-xwvcm vcm vss cparasitic c=40f
-xwbitq bitq vss cparasitic c=8f
-xwfb fb vss cparasitic c=10f
+* wire loads of the planned floorplan
+xwiin iin vss cparasitic c=41f
+xwx1 x1 vss cparasitic c=6f
+xwx2 x2 vss cparasitic c=4f
+xwvcm vcm vss cparasitic c=112f
+xwbitq bitq vss cparasitic c=110f
+xwfb fb vss cparasitic c=46f
 xwq q vss cparasitic c=5f
-xwclk gclk vss cparasitic c=10f
-xwrst rst vss cparasitic c=10f
+xwclk gclk vss cparasitic c=5f
+xwrst rst vss cparasitic c=80f
+xwibdac ib_dac vss cparasitic c=44f
+xwibint1 ib_int1 vss cparasitic c=6f
+xwibint2 ib_int2 vss cparasitic c=24f
 .ends vibsig

@@ -8,4 +8,11 @@ xrest vdd vss pd iref ibias bitq iout nx nw ns ns0 nd nd vibsig_dac_rest
 * no mos layout extracts it, so it sits here, outside both drawn leaves
 xq2 vss nw nb pnpMPA a=5.3p p=32.12u ac=40p pc=26u  $ area and perimeter of p2's source
 xq0c vss ny na pnpMPA a=5.3p p=32.12u ac=40p pc=26u
+
+* wire loads between core and periphery, from the planned floorplan
+xwns ns vss cparasitic c=6f
+xwnx nx vss cparasitic c=22f
+xwnw nw vss cparasitic c=18f
+xwns0 ns0 vss cparasitic c=26f
+xwibias ibias vss cparasitic c=34f
 .ends vibsig_dac

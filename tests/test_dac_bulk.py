@@ -70,3 +70,7 @@ def test_source_tied_copy_differs_from_the_dac_only_at_the_well():
     assert pnps_copy["xq0c"] == pnps["xq0c"]
     assert pnps["xq2"][1:4] == ["vss", "nw", "nb"]
     assert pnps_copy["xq2"] == pnps["xq2"][:2] + ["nb"] + pnps["xq2"][3:]
+
+    # the same wire loads between core and periphery
+    loads, loads_copy = ({line[0]: line for line in lines if line[0].startswith("xw")} for lines in (cells, copy))
+    assert loads and loads_copy == loads
