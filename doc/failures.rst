@@ -313,3 +313,78 @@ Overload recovery read as never settled
   rejected the wide swing at tt. The band is now taken from the last 40 us of
   an 80 us final window, and the recovery time does not change between final
   windows of 60, 80 and 100 us.
+
+Drawn leaves
+------------
+
+These notes come from the leaves' own configurations (``signoff run`` on
+``signoff/LEAF.toml``) and from ``signoff sim`` runs of ``dac_steer`` on
+``signoff/vibsig.toml`` at ss with its 10 mismatch samples, the DAC core and
+periphery extracted.
+
+Steering charge of 1.52 fC with the bit lines under the periphery's row
+  The first drawing of the periphery ran ``bit`` and ``bitb`` as the last of
+  its tracks, along the whole row, with some 16 fF on each, and the steering
+  charge at ss came to 0.13 to 1.52 fC (0.16 fC at most with the periphery's
+  schematic). Taking every coupling to ground left 0.59 fC, so the lines'
+  load, not a coupling into ``iin``, set most of it. The drivers now sit
+  beside the steering pair and the bit lines are the first tracks, about
+  1 fF each, which gave 0.68 fC.
+
+Steering charge of 0.68 fC from bit and bitb side by side
+  The two lines on neighbouring tracks coupled by 1.9 fF. With that coupling
+  alone taken to ground the charge fell to 0.39 fC. ``vss`` now runs between
+  them, and ``bitq``, which rises with ``bit``, beside ``bit``. That gave
+  0.32 fC.
+
+Steering charge of 0.96 fC from the long bit line
+  The plan's 550 um of ``bitq`` from the retime flop (110 fF) slowed the edge
+  into the bit drivers, and the charge at ss rose to 0.96 fC with the flop on
+  the line, and to 0.52 fC with a buf_2 after it. Two inverters in the
+  periphery to restore the edge gave 0.37 fC, and a buf_8 at the line's start
+  0.28 fC, so the line is driven by a buf_8 (about 3 nA of leakage in
+  power-down). At ff the charge is then 0.22 to 0.48 fC, with a systematic
+  part of about +0.35 fC that the periphery's schematic shows too
+  (0.16 to 0.32 fC), so the steering row stays open.
+
+Steering deck without an operating point on two samples
+  With the receiving inverters, samples 3 and 7 at ss stopped at the
+  operating point, singular at the cascode's pnp. A node shunt of 100 GOhm,
+  as in the modulator deck, finds every sample's point.
+
+First integrator's margin lost to wiring
+  The first extraction gave 63.6 degrees at ff against 65.6 degrees on the
+  schematic. With every coupling removed it read 65.6 degrees, so the wiring
+  cost about 1.7 degrees, about 0.9 of them from ``d2`` and 1.0 from the
+  cascode's gate lines. Spreading those verticals from 0.8 to 1.4 um and
+  moving ``pb`` to Metal4 gave 63.9 degrees.
+
+First integrator's mirror units not merged in LVS
+  The mirror's units were drawn as separate cascode-over-mirror stacks with
+  each side's middle node left open between them, so the units could not
+  merge. Metal2 links between the two rows join them.
+
+Comparator regenerating in 35.8 ns at ss
+  ``setb`` and ``resetb`` ran side by side on Metal3 for 18 um, 2.7 fF
+  between the two regeneration nodes, against 20.7 ns on the schematic.
+  ``resetb`` now runs over the PMOS row, 2.35 um from ``setb``, which leaves
+  0.56 fF and 28.3 ns. The whole-circuit decks place their time-step marks
+  at ss up to 31.5 ns after the rising edge to cover it.
+
+Comparator input shorted to its regeneration node
+  The kit's gate poly runs 0.18 um past the active, so two rows 0.3 um apart
+  joined gates. The rows are now 0.6 um apart.
+
+Bias start-up measured as never settling
+  The ``pd`` and ``pdb`` lines ran beside the PMOS gate line, about 0.6 fF
+  each. The ``pd`` edge moved the gate by about 30 uV, and the output devices
+  turned that into a 2.7 % current step before ``pd`` reached 10 %, where the
+  start-up window ends. ``pd``, ``pdb`` and the kick now run on the lower
+  tracks, with the gate line's own neighbours quiet.
+
+Device probes lost in extraction
+  ``bias_startup``, ``wakeup`` and ``powerup`` read currents of named devices
+  inside the bias and the periphery, which the extracted netlists renumber.
+  The bias's currents are now read from bench copies of its devices, whose
+  gates and drains are copied by unity-gain sources, and the DAC's current in
+  ``wakeup`` from the drop across its output-side degeneration resistor.

@@ -130,18 +130,19 @@ box("Metal1", low_head[0] - 0.2, low_head[1] - 0.2, side + 0.08, low_head[1] + 0
 box("Metal1", side - 0.08, low_head[1] - 0.2, side + 0.08, TRACK_TOP - TRACK_PITCH * TRACKS.index("sz"))
 points["sz"].append((side, "Metal1"))
 
+CAP_SIDE = 11.5
 CAP_X, CAP_Y = RES_X + 6.0, BOTTOM - 13.0
-drawing.place("cmim", CAP_X, CAP_Y, w="11.5u", l="11.5u")
+drawing.place("cmim", CAP_X, CAP_Y, w=f"{CAP_SIDE:g}u", l=f"{CAP_SIDE:g}u")
 
 # bottom plate (sz) from below on metal3, top plate (nd) from a topmetal1 strap at the cap's left
-bottom_x = CAP_X + 5.75
-drawing.via("Metal3", "Metal5", bottom_x, CAP_Y + 5.75, columns=2, rows=2)
-wire("Metal3", (bottom_x, CAP_Y + 5.75), (bottom_x, TRACK_TOP - TRACK_PITCH * TRACKS.index("sz")), 0.3)
+bottom_x, middle_y = CAP_X + CAP_SIDE / 2, CAP_Y + CAP_SIDE / 2
+drawing.via("Metal3", "Metal5", bottom_x, middle_y, columns=2, rows=2)
+wire("Metal3", (bottom_x, middle_y), (bottom_x, TRACK_TOP - TRACK_PITCH * TRACKS.index("sz")), 0.3)
 points["sz"].append((bottom_x, "Metal3"))
 strap_x = CAP_X - 2.2
-drawing.via("Metal3", "TopMetal1", strap_x, CAP_Y + 5.75, columns=2, rows=2)
-box("TopMetal1", strap_x - 0.9, CAP_Y + 4.85, CAP_X + 1.0, CAP_Y + 6.65)
-wire("Metal3", (strap_x, CAP_Y + 5.75), (strap_x, TRACK_TOP - TRACK_PITCH * TRACKS.index("nd")), 0.3)
+drawing.via("Metal3", "TopMetal1", strap_x, middle_y, columns=2, rows=2)
+box("TopMetal1", strap_x - 0.9, middle_y - 0.9, CAP_X + 1.0, middle_y + 0.9)
+wire("Metal3", (strap_x, middle_y), (strap_x, TRACK_TOP - TRACK_PITCH * TRACKS.index("nd")), 0.3)
 points["nd"].append((strap_x, "Metal3"))
 
 # substrate ties beside the resistor and under the capacitor's side
