@@ -1,5 +1,5 @@
 vibsig wake-up from power-down at a constant input level
-.param level=0.125
+.param level=0.125 window=40u
 .include $ROOT/spice/vibsig.spice
 * control logic as its rtl in icarus. With its kit-cell netlist ngspice stops ("timestep too
 * small") where the logic's switched supply comes up or its reset ends, at every corner
@@ -37,16 +37,18 @@ xdut vdd 0 iin iref clk pd t0 t1 t2 t3 t4 bs ready vibsig
 * a charge tolerance of 10 fC, a truncation-error factor of 1 and the marks of clock_steps.inc
 * keep the step short while the comparator and the flip-flops switch (see that file)
 .include $ROOT/benches/clock_steps.inc
+.include $ROOT/benches/bias_copy.inc
 .option method=gear reltol=1e-3 chgtol=1e-14 trtol=1 rshunt=1e12
-.save v(pd) v(xdut.x1) v(xdut.x2) v(xdut.rst) @n.xdut.xbias.xpdac.nsg13_lv_pmos[ids]
-.save @n.xdut.xdac.xrest.xsout.nsg13_lv_pmos[ids] @n.xdut.xdac.xrest.xsdump.nsg13_lv_pmos[ids]
-.tran 20n 112.2u
+.save v(pd) v(xdut.x1) v(xdut.x2) v(xdut.rst) i(vcopy) v(vdd) v(xdut.xdac.xcore.s1)
+* the post script's final window (its --window) ends the run 70 us after the release
+.tran 20n {72.2u+window}
 
 .control
 run
-let ibias = @n.xdut.xbias.xpdac.nsg13_lv_pmos[ids]
-* the dac's current is the sum of its two steering switches'
-let idac = @n.xdut.xdac.xrest.xsout.nsg13_lv_pmos[ids] + @n.xdut.xdac.xrest.xsdump.nsg13_lv_pmos[ids]
+let ibias = i(vcopy)
+* the dac's current in proportion, as the drop across the output side's degeneration resistor,
+* which carries the output device and the trim legs whichever way bit steers them
+let idac = v(vdd) - v(xdut.xdac.xcore.s1)
 set wr_singlescale
 set wr_vecnames
 wrdata wakeup.txt v(pd) ibias v(xdut.x1) v(xdut.x2) v(xdut.rst) idac

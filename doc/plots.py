@@ -179,7 +179,7 @@ def wakeup_figure(runs, tag, path):
     folder = only_folder(runs, "wakeup-tt", "wakeup")
     vdd = supply(folder)
     table = read_table(folder / "wakeup.txt", ["pd", "ibias", "x1", "x2", "rst", "idac"])
-    release, times = wakeup.settle_times(table, vdd, WAKEUP_WINDOW)
+    release, times = wakeup.settle_times(table, vdd, WAKEUP_WINDOW, wakeup.nominal_period(0.125))
     times["rst"] = wakeup.rst_release(table["time"], table["rst"], vdd)
     wake = max(times.values())
     time = (table["time"] - release) * 1e6
