@@ -104,7 +104,9 @@ Power-down, power-up and wake-up
 In power-down the bias, the ``vcm`` divider, the amplifiers and the DAC are
 off, ``iin`` and ``iref`` are clamped to ``vss``, the integrators are held in
 reset, the second DAC's drive is low and the clock is stopped at the input by
-a kit clock gate. The control logic sits on a supply switched by a
+a kit AND gate enabled by the inverse of ``pd``. The kit's latch-based clock
+gate is not used there, because its clock stage keeps toggling in
+power-down. The control logic sits on a supply switched by a
 thick-oxide header. ``bs`` and ``ready`` are low.
 
 When ``pd`` falls the bias starts at once. The logic's reset ends when its

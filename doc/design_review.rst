@@ -400,3 +400,81 @@ single-device runs of the kit's models.
        integrators are reset, so the first decision starts the loop from
        its resting state. Only ``pd`` holds ``fb`` low.
      - ``wakeup`` at every corner and both levels.
+
+Review of the drawn-macro plan
+------------------------------
+
+With the specification built and the DAC core drawn, the plan for drawing
+the other leaves and assembling the macro was read in one independent review
+against the specification, the plan, the netlists and the run times, by
+reading only. Its cases were put into the work that followed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - M1
+     - The wires between the leaves are drawn but never simulated. ``bit``
+       and ``bitb`` would run some 300 um from the retime flop to the DAC's
+       periphery, 30 to 60 fF each against the 8 fF estimate, and the skew
+       of a buffer against an inverter on those loads sets part of the
+       steering charge.
+     - serious
+     - The ``bit`` and ``bitb`` drivers are drawn in the periphery beside
+       the steering pair, so only the retimed bit ``bitq`` runs long, and a
+       buf_8 drives it because a weaker edge doubled the charge at ss. The
+       loads between the leaves come from the planned floorplan. The
+       assembled macro simulated as extracted is not built yet.
+     - ``dac_steer`` at every corner with 10 samples, core and periphery
+       extracted, ``bitq`` loaded by its planned 110 fF.
+   * - M2
+     - LVS of the drawn periphery would fail on its pnp stand-ins, which no
+       MOS layout extracts, and four of its ports serve only them.
+     - serious
+     - The stand-ins are in the unlisted wrapper ``vibsig_dac.spice``, and
+       the periphery has lost those ports.
+     - LVS of ``vibsig_dac_rest`` in its own configuration.
+   * - M3
+     - CI would pass 30 minutes: the configurations ran one after another,
+       and every extracted leaf adds nodes to each whole-circuit transient.
+     - serious
+     - The leaves' configurations run beside the whole circuit's, each on
+       one core. Couplings under 0.1 fF are taken to ground except on
+       ``iin``, ``x1``, ``x2``, ``vcm``, ``ns``, ``nw``, ``bit`` and
+       ``bitb``, and the tt ``modulator`` run was timed with the leaves
+       extracted.
+     - The CI run recorded in the run-time notes.
+   * - M4
+     - The logic's LVS would pass against a netlist that no bench
+       simulates, because the flow synthesises and repairs the logic
+       itself.
+     - serious
+     - A formal equivalence check of the flow's final netlist against the
+       RTL. Not built yet.
+     - None yet.
+   * - M5
+     - The comparator's time-step marks at ss ended at 27.5 ns, while an
+       extracted latch with more capacitance on ``setb`` and ``resetb`` can
+       regenerate up to 30 % slower than its 21 ns.
+     - minor
+     - The drawn comparator regenerates in 28.3 ns at ss (``comp_check``,
+       extracted), and the marks now run to 31.5 ns.
+     - ``comp_check`` in the comparator's configuration; ``modulator`` at
+       ss.
+   * - M6
+     - The second integrator's resistor bodies come to about 2,100 um, not
+       900 um, once the rppd bodies are counted.
+     - minor
+     - The floorplan uses the second integrator as drawn.
+     - The planned floorplan.
+   * - M7
+     - A periphery row that runs the core as its schematic mixes figures.
+     - minor
+     - The periphery's own servo bench feeds the steering node with a
+       stimulus current and holds the core's nodes with sources.
+     - ``servo_loop`` in the periphery's configuration.
