@@ -11,7 +11,7 @@ MERGED := $(LEAVES:%=build/extracted/%_merged.spice)
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 RECORDS := benches/records.toml
 
-.PHONY: all build layout rules picture test signoff signoff-whole signoff-leaves ci modulator loop sine powerup mismatch crossings trim overload plots logic clean
+.PHONY: all build layout rules picture test signoff signoff-whole signoff-leaves ci wakeup-ends modulator loop sine powerup mismatch crossings trim overload plots logic clean
 .DELETE_ON_ERROR:
 
 all: build
@@ -109,7 +109,6 @@ overload: build
 		--out build/records/overload-$(CORNER)
 
 # the wake-up at 5 and 95 % of full scale in a longer run, and at the row's levels, at ss and ff
-.PHONY: wakeup-ends
 wakeup-ends: build
 	signoff sim $(RECORDS) wakeup_ends --corner ss_1p08V_m20C,ff_1p32V_85C --at level=0.05,0.95 \
 		--at window=120e-6 -j 2 -D run=wakeup-ends --out build/records/wakeup-ends

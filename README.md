@@ -94,15 +94,17 @@ Run the whole modulator at the typical corner on an input level of your choice (
 
     make modulator LEVEL=0.3
 
-Pass the tests (the command that CI runs): build (the logic's kit-cell netlist, the drawn core, its extraction and the merged netlist that the benches simulate), the rule checks of the core, then pytest beside `signoff run` on each configuration in `signoff/`:
+The run takes about 5 CPU-minutes on one core and prints nothing until it ends.
+
+Pass the tests (the command that CI runs): build (the logic's kit-cell netlist, the six drawn leaves, their extraction and the merged netlists that the benches simulate), the rule checks of every leaf, then pytest beside `signoff run` on `signoff/vibsig.toml` and, beside those on one core, on each leaf's configuration:
 
     make ci
 
 | target | what it does |
 |---|---|
-| `make layout` | draws the DAC core into `build/layout/` |
-| `make rules` | measures latch-up rule LU.b and the wide-line spacing on the drawn core |
-| `make picture` | redraws `doc/layout_core.png` from the layout script |
+| `make layout` | draws the six leaves into `build/layout/` |
+| `make rules` | measures latch-up rule LU.b and the wide-line spacing on every drawn leaf |
+| `make picture` | redraws `doc/layout_leaves.png` and `doc/layout_core.png` from the layouts |
 | `make loop` | the ideal-element loop at the corners and passive crossings |
 | `make sine CORNER=...` | a -6 dBFS sine through the whole modulator over 8192 counted cycles, about two and a half CPU-hours |
 | `make mismatch` | the whole modulator on 10 mismatch samples at tt and ss, each at the code its own trim search picks |
@@ -110,10 +112,11 @@ Pass the tests (the command that CI runs): build (the logic's kit-cell netlist, 
 | `make crossings` | each block's shortest bench at the crossings of the corners |
 | `make trim` | the trim script on the whole modulator at tt, beside the sign-off trim search |
 | `make overload CORNER=...` | an input step to 110 % of full scale and back, and the time to recover |
+| `make wakeup-ends` | the wake-up at 5 and 95 % of full scale, and at the row's 12.5 and 87.5 %, at ss and ff |
 | `make plots` | redraws the datasheet's curves in `doc/` from runs of their own |
 | `make logic` | the control logic's testbench, reset test and flow, outside `signoff` |
 
-`make sine`, `mismatch`, `powerup`, `crossings`, `trim` and `overload` are recorded in [doc/records.rst](doc/records.rst).
+`make sine`, `mismatch`, `powerup`, `crossings`, `trim`, `overload` and `wakeup-ends` are recorded in [doc/records.rst](doc/records.rst).
 
 Trim a part from the ones densities that a tester wrote (one line a code and level, with the bits or the density), or in simulation under `signoff`:
 
@@ -126,10 +129,10 @@ Trim a part from the ones densities that a tester wrote (one line a code and lev
 |---|---|
 | `spice/` | one hand-written subcircuit per block, the DAC's wrapper `vibsig_dac.spice`, the digital section and the top level `vibsig.spice` |
 | `rtl/` | the control logic in SystemVerilog and its Yosys script |
-| `layout/` | the DAC core's klayout.db script and the rule-measuring script |
+| `layout/` | a klayout.db script for each drawn leaf, the drawing primitives they share, the picture script and the rule-measuring script |
 | `flow/` | the control logic's configuration and constraints for the OpenROAD flow |
 | `benches/` | ngspice decks of the sign-off rows, the blocks' own checks and the recorded runs, the command benches (trim search, model, model comparison, logic) and the logic's testbench |
 | `vibsig/` | the loop model, the model of errors and noise and its block fits, the trim script, the measurements that the benches' scripts run, and the netlist writers |
-| `signoff/` | the locked limits, the configurations, and the list of open items |
+| `signoff/` | the locked limits, the whole circuit's configuration, one configuration for each drawn leaf, and the list of open items |
 | `tests/` | pytest cases, test decks in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | the datasheet and its curves with their script, the DAC, the loop, the model, the logic, the design review, design failures, recorded runs, run times and the release run |
