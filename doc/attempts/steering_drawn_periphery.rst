@@ -17,3 +17,8 @@ ff (sample 5), against the row's 0.3 fC. The ss corner, where every earlier
 attempt failed, now holds, and ff does not: every ff sample carries a
 systematic part of about +0.35 fC, which the periphery's schematic shows too
 (0.16 to 0.32 fC). The row stays open.
+
+Tried on top of it and taken back: the final stages of both drivers at
+0.26 um in place of 0.13 um, to slow the edges of ``bit`` and ``bitb``. The
+ff samples read 0.20 to 0.49 fC, no better, and one ss sample found no
+operating point.
