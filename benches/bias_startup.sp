@@ -14,7 +14,7 @@ vmint1 ib_int1 lint1 0
 xlint1 lint1 lint1 0 0 sg13_lv_nmos w=0.5u l=2u
 vmint2 ib_int2 lint2 0
 xlint2 lint2 lint2 0 0 sg13_lv_nmos w=2u l=2u
-xwvcm vcm 0 cparasitic c=40f
+xwvcm vcm 0 cparasitic c=112f
 
 * copy of the start-up device on its terminal voltages, because extraction renumbers the
 * cell's own devices and leaves none to probe by name

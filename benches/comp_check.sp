@@ -20,7 +20,7 @@ xrx2 x2 inn 0 rppd w=1u l=38u
 
 * estimated wire loads
 xwinn inn 0 cparasitic c=15f
-xwinp inp 0 cparasitic c=40f
+xwinp inp 0 cparasitic c=112f
 xwq q 0 cparasitic c=5f
 xwclk clk 0 cparasitic c=10f
 

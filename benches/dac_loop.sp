@@ -24,7 +24,7 @@ vt0 t0 0 0
 * load: the first integrator held in reset, with the sensor's capacitance and leakage
 csens iin 0 10p
 rsens iin 0 1g
-xwiin iin 0 cparasitic c=25f
+xwiin iin 0 cparasitic c=41f
 vreset rst 0 {vdd}
 xint1 vdd 0 pd rst ibint vcm iin x1 vibsig_int1
 

@@ -17,7 +17,7 @@ vcm vcm 0 {0.375*vdd}
 isens iin 0 1u
 csens iin 0 10p
 rsens iin 0 1g
-xwiin iin 0 cparasitic c=25f
+xwiin iin 0 cparasitic c=41f
 
 * clock, and the pattern as the comparator would present it after each rising clock edge
 .param pattern=0 period=1u edge=2n

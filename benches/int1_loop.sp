@@ -12,7 +12,7 @@ rb1 vdd ib1 100meg
 isens iin 0 0
 csens iin 0 10p
 rsens iin 0 1g
-xwiin iin 0 cparasitic c=25f
+xwiin iin 0 cparasitic c=41f
 xwx1 x1 0 cparasitic c=15f
 
 * the loop is closed inside the cell, so it is excited at the plus input

@@ -13,12 +13,12 @@ rb2 vdd ib2 100meg
 * fb high puts rd on l, fb low puts it on m
 vfb fbsrc 0 {vdd}
 rfb fbsrc fb 1k
-xwfb fb 0 cparasitic c=10f
+xwfb fb 0 cparasitic c=46f
 
 * x1 from int1, held in reset, with the sensor on its input
 csens iin 0 10p
 rsens iin 0 1g
-xwiin iin 0 cparasitic c=25f
+xwiin iin 0 cparasitic c=41f
 xwx1 x1 0 cparasitic c=15f
 vhigh high 0 {vdd}
 xdrive vdd 0 0 high ib1 vcm iin x1 vibsig_int1

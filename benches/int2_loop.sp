@@ -1,12 +1,10 @@
-int2 loop gain, gain and swing, driven by int1 and loaded by the comparator
+int2 loop gain, gain and swing, driven as by int1 in reset and loaded by the comparator's input
 
 vdd vdd 0 {vdd}
 vsupply supply 0 {vdd}
 vcm vcm 0 {0.375*vdd}
 
 * bias currents as delivered by vibsig_bias
-ib1 vdd ib1 1u
-rb1 vdd ib1 100meg
 ib2 vdd ib2 1u
 rb2 vdd ib2 100meg
 
@@ -14,15 +12,19 @@ rb2 vdd ib2 100meg
 * so the level loop puts almost no current through rd into the measurement.
 vfb fbsrc 0 0
 rfb fbsrc fb 1k
-xwfb fb 0 cparasitic c=10f
+xwfb fb 0 cparasitic c=46f
 
-* x1 from int1, held in reset, with the sensor on its input
+* x1 as int1 drives it in reset, a follower of hold with the sensor behind its reset switch.
+* int1's output impedance in reset rises from 27 to 65 Ohm at dc to 4 to 6 kOhm near this loop's
+* 4 MHz crossover, so the follower drives x1 through 5 kOhm of rppd, small against r2's 312 kOhm.
+ehold drive 0 hold 0 1
+xrout drive x1 0 rppd w=0.5u l=9.85u
+xswitch x1 high iin 0 sg13_lv_nmos w=0.45u l=2u
 csens iin 0 10p
 rsens iin 0 1g
-xwiin iin 0 cparasitic c=25f
+xwiin iin 0 cparasitic c=41f
 xwx1 x1 0 cparasitic c=15f
 vhigh high 0 {vdd}
-xdrive vdd 0 0 high ib1 hold iin x1 vibsig_int1
 
 * an integrator has no dc feedback, so a bench-only 10 MOhm from x2 into int1's reference sets x1,
 * and through it x2. x1 must sit 0.2 vcm above vcm to carry rcen's current (r2/rcen = 312/1570),
@@ -38,9 +40,9 @@ itest 0 hold 0
 vexc vcm plus dc 0 ac 1
 xdut supply 0 0 0 ib2 plus x1 fb x2 vibsig_int2
 
-* the comparator as the load, held in precharge so that its latch cannot flip during the dc sweep
+* the comparator's input gate as the load, its source and drain at ground as in precharge
 xwx2 x2 0 cparasitic c=15f
-xcomp vdd 0 0 vcm x2 q qb vibsig_comp
+xgate 0 x2 0 0 sg13_lv_nmos w=1u l=0.25u
 
 * the dc sweep needs node voltages to the microvolt for the incremental gain
 .option reltol=1e-6

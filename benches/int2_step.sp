@@ -12,7 +12,7 @@ rb2 vdd ib2 100meg
 * x1 from int1, held in reset, with the sensor on its input
 csens iin 0 10p
 rsens iin 0 1g
-xwiin iin 0 cparasitic c=25f
+xwiin iin 0 cparasitic c=41f
 xwx1 x1 0 cparasitic c=15f
 vhigh high 0 {vdd}
 xdrive vdd 0 0 high ib1 vcm iin x1 vibsig_int1
@@ -23,7 +23,7 @@ vrst rstsrc 0 pwl(0 {vdd} 2u {vdd} 2.002u 0)
 rrst rstsrc rst 1k
 vfb fbsrc 0 pulse(0 {vdd} 3u 2n 2n 998n 2u)
 rfb fbsrc fb 1k
-xwfb fb 0 cparasitic c=10f
+xwfb fb 0 cparasitic c=46f
 xdut vdd 0 0 rst ib2 vcm x1 fb x2 vibsig_int2
 
 * the comparator as the load, held in precharge

@@ -7,7 +7,7 @@ xbias vdd 0 pd vcm ib_dac ib_int1 ib_int2 vibsig_bias
 xdac vdd 0 pd iref ib_dac bitq t0 t1 t2 t3 t4 iout vibsig_dac
 xint1 vdd 0 pd rst1 ib_int1 vcm iin x1 vibsig_int1
 xint2 vdd 0 pd rst2 ib_int2 vcm x1 fb x2 vibsig_int2
-xwiin iin 0 cparasitic c=25f
+xwiin iin 0 cparasitic c=41f
 xwx1 x1 0 cparasitic c=15f
 
 * the DAC's current reaches iin through a probe that sets the sensor's DC value

@@ -23,12 +23,12 @@ vcm cm 0 {0.375*vdd}
 rvg cm iin 1k
 csens iin 0 10p
 rsens iin 0 1g
-xwiin iin 0 cparasitic c=25f
+xwiin iin 0 cparasitic c=41f
 
 * retimed bit through 1 kOhm
 vdata data 0 {vdd}
 rbitq data bitq 1k
-xwbitq bitq 0 cparasitic c=8f
+xwbitq bitq 0 cparasitic c=110f
 
 * the join of the dump node to the servo's input opened by the probes
 xdut vdd 0 pd iref ibias bitq iin nx nw ns ns0 ndb nd vibsig_dac_rest

@@ -33,10 +33,15 @@ xpoff pb pdb vdd vdd sg13_lv_pmos w=0.5u l=0.5u
 * input stage, 2 uA from two units of xpb
 * a small pair keeps the gate capacitance on vg near 20 fF
 xpt tail pb vdd vdd sg13_lv_pmos w=8u l=1u ng=2
-xp1 d1 vg tail tail sg13_lv_pmos w=4u l=1u
-xp2 d2 vcm tail tail sg13_lv_pmos w=4u l=1u
-xn3 d1 d1 vss vss sg13_lv_nmos w=2u l=2u
-xn4 d2 d1 vss vss sg13_lv_nmos w=2u l=2u
+* pair and mirror in two units each, drawn as abba between dummies
+xp1a d1 vg tail tail sg13_lv_pmos w=2u l=1u
+xp1b d1 vg tail tail sg13_lv_pmos w=2u l=1u
+xp2a d2 vcm tail tail sg13_lv_pmos w=2u l=1u
+xp2b d2 vcm tail tail sg13_lv_pmos w=2u l=1u
+xn3a d1 d1 vss vss sg13_lv_nmos w=1u l=2u
+xn3b d1 d1 vss vss sg13_lv_nmos w=1u l=2u
+xn4a d2 d1 vss vss sg13_lv_nmos w=1u l=2u
+xn4b d2 d1 vss vss sg13_lv_nmos w=1u l=2u
 
 * output stage, 6 uA from six units, enough to take the step of rd through rz at once (1 uA at ff)
 xn5 vout d2 vss vss sg13_lv_nmos w=6u l=2u ng=2
@@ -49,7 +54,9 @@ xcc comp vout cap_cmim w={sqrt(cc/1.5e-3)} l={sqrt(cc/1.5e-3)}
 * loop filter
 * the kit's rhigh is 0.42 um wide in effect at w = 0.5 um, and rppd 0.512 um
 xr2 vin vg vss rhigh w=0.5u l={r2/1360*0.42u}
-xc2 vg mid cap_cmim w={sqrt(c2/1.5e-3)} l={sqrt(c2/1.5e-3)}
+* c2 in two halves, each under the kit's largest mim
+xc2a vg mid cap_cmim w={sqrt(c2/3e-3)} l={sqrt(c2/3e-3)}
+xc2b vg mid cap_cmim w={sqrt(c2/3e-3)} l={sqrt(c2/3e-3)}
 xrz mid vout vss rppd w=0.5u l={rz/260*0.512u}
 
 * reset across c2 only, so the loop keeps rz and its margin in reset
@@ -65,8 +72,11 @@ xrcen vg vss vss rhigh w=0.5u l={rcen/1360*0.42u}
 * level amplifier, holds m at vcm
 * equal current density in xld and xlc puts la at the voltage of ld, so the mirror adds no offset
 xlt ltail pb vdd vdd sg13_lv_pmos w=4u l=1u ; one unit, 1 uA
-xlv ld vcm ltail ltail sg13_lv_pmos w=8u l=2u ; weak inversion, large area for a small offset
-xlm la m ltail ltail sg13_lv_pmos w=8u l=2u
+* weak inversion, large area for a small offset, in two units each as abba
+xlva ld vcm ltail ltail sg13_lv_pmos w=4u l=2u
+xlvb ld vcm ltail ltail sg13_lv_pmos w=4u l=2u
+xlma la m ltail ltail sg13_lv_pmos w=4u l=2u
+xlmb la m ltail ltail sg13_lv_pmos w=4u l=2u
 xld ld ld vss vss sg13_lv_nmos w=0.5u l=1u ; narrow, as xlc has the whole supply across it in power-down
 xlo la ld vss vss sg13_lv_nmos w=0.5u l=1u
 xlc g la vss vss sg13_lv_nmos w=0.5u l=1u
