@@ -52,7 +52,7 @@ xint1 vdd 0 pd rst ibint vcm iin x1 vibsig_int1
 
 * every run starts its operating point afresh, so the mirror and its loops get a start
 .nodeset v(xdut.nx)={vdd-0.65} v(xdut.ny)={vdd-0.55} v(xdut.na)={vdd-0.24} v(xdut.nb)={vdd-0.24}
-.nodeset v(xdut.nw)={vdd-0.52}
+.nodeset v(xdut.nw)={vdd-0.52} v(xdut.ns)={0.375*vdd+0.02} v(xdut.nd)={0.375*vdd}
 
 * bit first rises one period after start; one 1100 period settles the loop, then
 * four cycles are counted from the middle of a low cycle

@@ -342,15 +342,23 @@ Steering charge of 0.96 fC from the long bit line
   into the bit drivers, and the charge at ss rose to 0.96 fC with the flop on
   the line, and to 0.52 fC with a buf_2 after it. Two inverters in the
   periphery to restore the edge gave 0.37 fC, and a buf_8 at the line's start
-  0.28 fC, so the line is driven by a buf_8 (about 3 nA of leakage in
-  power-down). At ff the charge is then 0.22 to 0.48 fC, with a systematic
-  part of about +0.35 fC that the periphery's schematic shows too
-  (0.16 to 0.32 fC), so the steering row stays open.
+  0.28 fC, so the line is driven by a buf_8. With the deck's operating point
+  mended (below) the charge reads 0.14, 0.21 and 0.37 fC at tt, ss and ff.
+  Every ff sample carries a systematic part that the periphery's schematic
+  shows too, so the steering row stays open.
 
-Steering deck without an operating point on two samples
-  With the receiving inverters, samples 3 and 7 at ss stopped at the
-  operating point, singular at the cascode's pnp. A node shunt of 100 GOhm,
-  as in the modulator deck, finds every sample's point.
+Power-down current of 227 nA from the bit line's buffer
+  On ``vdd`` the buf_8 leaked 33 nA at ff, 1.32 V and 85 C (``powerdown``,
+  227 nA against 194 nA with a buf_2). It now sits on the logic's switched
+  supply, which is off in power-down, and a small NMOS in the periphery,
+  gated by ``pd``, holds the line low there. The row reads 182.9 nA.
+
+Steering deck without an operating point on some samples
+  With the periphery extracted, one or two of the ten samples at ss stopped
+  at the operating point, singular at the cascode's pnp and inside the core,
+  and which ones moved with every change to the periphery. A node shunt of
+  100 GOhm, as in the modulator deck, and a start value for the steering and
+  dump nodes, as in the trim deck, find every sample's point.
 
 First integrator's margin lost to wiring
   The first extraction gave 63.6 degrees at ff against 65.6 degrees on the

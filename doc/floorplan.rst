@@ -17,13 +17,13 @@ kit cells beside it.
        |                         | 80 x 80  |
    160 +--------------------+    +----------+
        | DAC periphery      |
-       | 160 x 44      [ns] |                                                  bitq runs along the top edge
-   112 +--------------------+  +----------+ +--------------------------+ +--+ +-------------+
-       | DAC core           |  | int1     | | int2                     | |cp| | digital      |
-       | 195 x 106     [P2] |  | 107 x 147| | 308 x 189                | |  | | section      |
-       |                    |  | C1       | | C2, R2, Rz, Rd, level    | +--+ | 130 x 106    |
-     0 +--------------------+  +----------+ +--------------------------+      +-------------+
-       0                  195  200      307 312                      620 625  650          780  x (um)
+       | 160 x 44      [ns] |                                             bitq runs along the top edge
+   112 +--------------------+  +----------+ +----------------------+ +--+ +-------------+
+       | DAC core           |  | int1     | | int2                 | |cp| | digital      |
+       | 195 x 106     [P2] |  | 107 x 147| | 283 x 184            | |  | | section      |
+       |                    |  | C1       | | C2, R2, Rz, Rd, level| +--+ | 130 x 106    |
+     0 +--------------------+  +----------+ +----------------------+      +-------------+
+       0                  195  200      307 312                  595 600  625          755  x (um)
            iin, iref pins on the bottom edge at the DAC's side; clk, pd, t0..t4, bs, ready at the far side
 
 The signal flows left to right, so ``iin``, ``x1``, ``x2`` and ``q`` are
@@ -31,14 +31,17 @@ each one short wire between neighbours. The periphery sits on top of the
 core with its steering pair at its right end, above the core's cascode P2,
 so ``ns`` is short. The bias sits above the first integrator and feeds
 ``vcm`` as a star, the comparator's branch last. The macro comes to about
-780 by 240 um.
+755 by 240 um.
 
 Wire loads
 ----------
 
 Each load is the wire's length times 0.2 fF/um, for a minimum-width line on
 Metal2 or Metal3 with neighbours on both sides, or 0.25 fF/um for ``iin``,
-which runs between ``vss`` shields.
+which runs between ``vss`` shields. The lengths were taken with the second
+integrator's first drawing, 308 um wide, so the lines that pass it
+(``bitq``, ``vcm``, ``fb``, ``rst``) are some 25 um, or 5 %, longer than the
+drawn cell needs.
 
 .. list-table::
    :header-rows: 1

@@ -16,6 +16,7 @@ def render(gds, png, width, height):
     view = lay.LayoutView()
     view.load_layout(gds)
     view.load_layer_props(LYP)
+    view.set_config("text-visible", "false")
     view.max_hier()
     view.zoom_fit()
     view.save_image(png, width, height)

@@ -50,6 +50,7 @@ GROUPS = [
         ("xbn1", 0.55, 0.13, "bitn", "bitq", "vss"),
         ("xbn2", 0.74, 0.13, "bit", "bitn", "vss"),
         ("xbbn", 0.74, 0.13, "bitb", "bitq", "vss"),
+        ("xbitqoff", 0.5, 0.13, "bitq", "pd", "vss"),
     ]),
     ("vdd", "pmos", [
         ("xbp1", 0.84, 0.13, "bitn", "bitq", "vdd"),

@@ -18,6 +18,7 @@ xbn2 bit bitn vss vss sg13_lv_nmos w=0.74u l=0.13u
 xbp2 bit bitn vdd vdd sg13_lv_pmos w=1.12u l=0.13u
 xbbn bitb bitq vss vss sg13_lv_nmos w=0.74u l=0.13u
 xbbp bitb bitq vdd vdd sg13_lv_pmos w=1.12u l=0.13u
+xbitqoff bitq pd vss vss sg13_lv_nmos w=0.5u l=0.13u  $ holds the line while its buffer is unpowered
 
 * steering pair
 * its well is tied to the steering node, because with the well at vdd the switch barely

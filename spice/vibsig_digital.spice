@@ -45,10 +45,12 @@ xretime bitr gclkb q rstb vdd vss sg13g2_dfrbpq_1
 * fb follows the bit's inverse while the integrators are reset, so the comparator's first
 * decision, taken on the edge that releases them, starts the loop from its resting state.
 * pd alone holds fb low. The dac's own bit drivers sit in its periphery, at the far end of the
-* macro, and a strong buffer drives the long line there. The edge of a buf_2 on its 115 fF put
-* 0.52 fC into iin at a rising step at ss, against 0.28 fC with this one (about 3 nA of leakage).
+* macro, and a strong buffer drives the long line there. The edge of a buf_2 on its 110 fF put
+* 0.52 fC into iin at a rising step at ss, against 0.28 fC with this one. On vdd it leaked 33 nA
+* in power-down at ff and 85 C, so it sits on the switched supply, and the periphery holds the
+* line low in power-down.
 xfb fb bitr pd vdd vss sg13g2_nor2_1
 xbs bs bitr vdd vss sg13g2_buf_1
-xbitq bitq bitr vdd vss sg13g2_buf_8
+xbitq bitq bitr vlogic vss sg13g2_buf_8
 
 .ends vibsig_digital
