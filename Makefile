@@ -109,8 +109,9 @@ overload: build
 		--out build/records/overload-$(CORNER)
 
 # the wake-up at 5 and 95 % of full scale in a longer run, and at the row's levels, at ss and ff
+# a level whose run does not settle is recorded too, so the second command runs whatever the first gave
 wakeup-ends: build
-	signoff sim $(RECORDS) wakeup_ends --corner ss_1p08V_m20C,ff_1p32V_85C --at level=0.05,0.95 \
+	-signoff sim $(RECORDS) wakeup_ends --corner ss_1p08V_m20C,ff_1p32V_85C --at level=0.05,0.95 \
 		--at window=120e-6 -j 2 -D run=wakeup-ends --out build/records/wakeup-ends
 	signoff sim $(RECORDS) wakeup --corner ss_1p08V_m20C,ff_1p32V_85C --at level=0.125,0.875 -j 2 \
 		-D run=wakeup-rows --out build/records/wakeup-rows
