@@ -20,7 +20,8 @@ build: $(CTRL)/vibsig_ctrl.spice $(CTRL)/vibsig_ctrl.vvp $(MERGED)
 	$(PYTHON) -m compileall -q vibsig benches
 
 # drawn leaves, their extraction by signoff, and the form that the benches simulate
-# couplings under 0.1 fF go to ground except on the nets that carry the loop's signals and the bit's edges
+# resistor segments are joined, and couplings under 0.1 fF go to ground except on the nets that
+# carry the loop's signals and the bit's edges
 KEEP_vibsig_dac_core := ns nw well
 KEEP_vibsig_dac_rest := iout ns nw bit bitb
 KEEP_vibsig_int1 := vin vout vcm
@@ -39,7 +40,7 @@ build/extracted/%.spice: build/layout/%.gds spice/%.spice signoff/%.toml
 	signoff extract signoff/$*.toml $*
 
 build/extracted/%_merged.spice: build/extracted/%.spice vibsig/extracted.py
-	$(PYTHON) -m vibsig.extracted $< --lump --keep $(KEEP_$*) --output $@
+	$(PYTHON) -m vibsig.extracted $< --series --lump --keep $(KEEP_$*) --output $@
 
 rules: $(LAYOUTS)
 	@for gds in $(LAYOUTS); do $(PYTHON) layout/rules.py $$gds || exit 1; done

@@ -37,9 +37,11 @@ xdut vdd 0 iin iref clk pd t0 t1 t2 t3 t4 bs ready vibsig
 * the macro starts in power-down, where the off mirror needs a shunt to find its dc point: 100
 * gohm, with which every mismatch sample at ss finds it (1 tohm left three of ten without one).
 * a charge tolerance of 10 fC, a truncation-error factor of 1 and the marks of clock_steps.inc
-* keep the step short while the comparator and the flip-flops switch (see that file)
+* keep the step short while the comparator and the flip-flops switch (see that file). With every
+* leaf extracted two of five tt runs stopped 10 to 11 ns after a rising edge with the default
+* junction gmin of 1e-12 S; 1e-11 S, as in the power-up deck, runs them.
 .include $ROOT/benches/clock_steps.inc
-.option method=gear reltol=1e-3 chgtol=1e-14 trtol=1 rshunt=1e11 klu
+.option method=gear reltol=1e-3 chgtol=1e-14 trtol=1 rshunt=1e11 gmin=1e-11 klu
 .save v(bs) v(xdut.x1) v(xdut.x2) i(vdd)
 .tran 50n 287u
 

@@ -396,3 +396,34 @@ Device probes lost in extraction
   The bias's currents are now read from bench copies of its devices, whose
   gates and drains are copied by unity-gain sources, and the DAC's current in
   ``wakeup`` from the drop across its output-side degeneration resistor.
+
+Whole-circuit runs 25 % slower with the second integrator's segments
+  The second integrator's matched resistors are drawn as 269 equal
+  segments, which put some 550 nets into every whole-circuit transient, more
+  than all other leaves together. In the first CI run with every leaf
+  extracted the ``modulator`` runs took 440 to 500 s of analysis at tt and
+  760 to 930 s at ss, and the run took 30.5 minutes. The simulated netlist
+  now joins each chain of segments into one resistor of the chain's length,
+  with the inner nodes' capacitance moved to the chain's ends
+  (``vibsig/extracted.py``), as the schematic has one resistor; the leaf's own
+  configuration still simulates every segment. The joined resistors leave
+  out the contact heads at the joins, about 2 % of each chain and the same
+  share for every chain, so the loop's ratios are kept. ``int2_loop`` at tt
+  reads 66.0 degrees on the joined netlist against 68.8 degrees on the full
+  one.
+
+Planted fault whose build broke another's
+  The two servo faults rebuild the periphery's layout side by side, and the
+  kit's cell library writes and deletes its preprocessed modules in the
+  temporary folder under fixed names, so one build's import found the other's
+  file gone. Each layout script now gives the library a temporary folder of
+  its own.
+
+Modulator stopping 10 ns after a rising edge at tt
+  With every leaf extracted, the ``modulator`` runs at tt and 50 and 75 % of
+  full scale stopped with "timestep too small" 10 to 11 ns after a rising
+  clock edge, at 158.5, 184.5 and 286.5 us, while the same runs with the
+  comparator or the second integrator as its schematic ran through. Time-step
+  marks every nanosecond from 10 to 21 ns did not help. A junction gmin of
+  1e-11 S, as in the power-up deck, runs both cases (268 and 252 s of
+  analysis).

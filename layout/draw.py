@@ -1,11 +1,21 @@
 import os
+import shutil
 import sys
+import tempfile
 
 KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "python")
 sys.path[:0] = [KIT, os.path.join(KIT, "pycell4klayout-api", "source", "python")]
 
 import klayout.db as db  # noqa: E402
+
+# the kit's cell library writes its preprocessed modules into the temporary folder under fixed
+# names and deletes them again, so two scripts that start together break each other's import.
+# Each script gets a folder of its own for it.
+_scratch = tempfile.mkdtemp(prefix="vibsig-pycells-")
+tempfile.tempdir = _scratch
 import sg13g2_pycell_lib  # noqa: E402,F401
+tempfile.tempdir = None
+shutil.rmtree(_scratch, ignore_errors=True)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LYP = os.path.join(KIT, "..", "tech", "sg13g2.lyp")

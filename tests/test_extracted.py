@@ -98,25 +98,85 @@ def capacitances(text):
 def test_small_couplings_go_to_ground_and_keep_each_net_total():
     lumped = extracted.lump(COUPLED)
     lines = [line.split() for line in lumped.splitlines() if line.startswith("C")]
-    assert all("vss" in words[1:3] for words in lines[:-1])
-    assert ["Cw1", "b", "c", "2e-16"] in lines
     totals, before = capacitances(lumped), capacitances(COUPLED)
     for net in ("a", "b", "c"):
         assert totals[net] == pytest.approx(before[net])
     ground = {words[1]: extracted.value(words[3]) for words in lines if words[2] == "vss"}
-    assert ground == pytest.approx({"a": 1e-15 + 0.05e-15 + 0.03e-15 + 0.08e-15, "b": 4.05e-15,
-                                    "c": 0.11e-15})
+    assert ground == pytest.approx({"a": 1.05e-15, "b": 4.05e-15})
+    couplings = {tuple(words[1:3]): extracted.value(words[3]) for words in lines if "vss" not in words[1:3]}
+    assert couplings == pytest.approx({("b", "c"): 2e-16, ("a", "c"): 1.1e-16})
+    assert ["Cw1", "b", "c", "2e-16"] in lines
     assert lumped.index("Cg0") < lumped.index(".ends")
 
 
+def test_parallel_couplings_count_as_one_pair():
+    # 0.03 and 0.08 fF between a and c hold 0.11 fF together, above the threshold, in either order
+    for text in (COUPLED, COUPLED.replace("Cw5 c a 0.08f", "Cw5 a c 0.08f")):
+        lines = [line.split() for line in extracted.lump(text).splitlines() if line.startswith("C")]
+        assert [words[3] for words in lines if set(words[1:3]) == {"a", "c"}] == ["1.1e-16"]
+    lines = [line.split() for line in extracted.lump(COUPLED, threshold=0.2e-15).splitlines() if line.startswith("C")]
+    assert not [words for words in lines if set(words[1:3]) == {"a", "c"}]
+
+
 def test_kept_net_keeps_its_couplings():
-    lumped = extracted.lump(COUPLED, keep={"c"})
+    lumped = extracted.lump(COUPLED.replace("Cw5 c a 0.08f", "Cw5 c a 0.01f"), keep={"c"})
     lines = [line.split() for line in lumped.splitlines() if line.startswith("C")]
-    assert ["Cw2", "a", "c", "3e-17"] in lines
-    assert ["Cw5", "c", "a", "0.08f"] in lines
+    assert ["Cc1", "a", "c", "4e-17"] in lines
     ground = {words[1]: extracted.value(words[3]) for words in lines if words[2] == "vss"}
     assert ground["a"] == pytest.approx(1.05e-15)
     assert "c" not in ground
+
+
+CHAIN = """* cell, extracted by Magic
+.subckt cell vdd vss a b
+X0 a n1 vss rhigh l=4.8u w=0.5u b=0
+X1 n2 n1 vss rhigh l=4.8u w=0.5u b=0
+X2 n2 b vss rhigh l=4.8u w=0.5u b=0
+X3 vss vss vss rhigh l=4.8u w=0.5u b=0
+X4 a b vss rppd l=12u w=0.5u b=0
+X5 b g vss vss sg13_lv_nmos w=1u l=1u
+Cw0 n1 vss 3e-15
+Cw1 n2 a 1.5e-15
+Cw2 a vss 1e-15
+.ends cell
+"""
+
+
+def test_resistor_chain_becomes_one_resistor():
+    joined = extracted.series(CHAIN)
+    resistors = [line.split() for line in joined.splitlines() if "rhigh" in line]
+    assert len(resistors) == 1
+    words = resistors[0]
+    assert set(words[1:3]) == {"a", "b"} and words[3] == "vss"
+    assert extracted.value(params(["", "", "", "", "", ""] + words[5:])["l"]) == pytest.approx(3 * 4.8e-6, rel=1e-5)
+    assert "X4 a b vss rppd l=12u w=0.5u b=0" in joined
+    assert "n1" not in joined and "n2" not in joined
+
+    # the inner nodes' capacitance moves to the ends, a third and two thirds along the chain
+    totals = capacitances(joined)
+    assert totals["vss"] == pytest.approx(4e-15)
+    caps = [line.split() for line in joined.splitlines() if line.startswith("C")]
+    to_ground = {}
+    for _, x, y, farads in caps:
+        if "vss" in (x, y):
+            net = y if x == "vss" else x
+            to_ground[net] = to_ground.get(net, 0.0) + extracted.value(farads)
+    assert to_ground == pytest.approx({"a": 1e-15 + 2e-15, "b": 1e-15})
+    assert sum(extracted.value(f) for _, x, y, f in caps if {x, y} == {"a", "b"}) == pytest.approx(0.5e-15)
+
+
+def test_chain_through_a_port_or_a_device_stays():
+    ported = CHAIN.replace(".subckt cell vdd vss a b", ".subckt cell vdd vss a b n1")
+    assert len([line for line in extracted.series(ported).splitlines() if "rhigh" in line]) == 2
+    gated = CHAIN.replace("X5 b g vss vss", "X5 n2 g vss vss")
+    assert len([line for line in extracted.series(gated).splitlines() if "rhigh" in line]) == 2
+
+
+def test_bent_or_garbled_resistor_fails():
+    with pytest.raises(ValueError):
+        extracted.series(CHAIN.replace("X4 a b vss rppd l=12u w=0.5u b=0", "X4 a b vss rppd l=12u w=0.5u b=2"))
+    with pytest.raises(ValueError):
+        extracted.series(CHAIN.replace("X4 a b vss rppd l=12u w=0.5u b=0", "X4 a b vss rppd 12u"))
 
 
 def test_garbled_capacitor_fails():

@@ -4,10 +4,14 @@ Magic gives every drawn unit of a common-centroid array as a device of its
 own, and every dummy too. This writes the same subcircuit with the units
 that share all four nets and their size merged into one device of as many
 fingers, and with the dummies whose four terminals sit on one net left out.
-With ``--lump``, coupling capacitances below 0.1 fF go to ground on both of
-their nets, except where a net named by ``--keep`` takes part, and each net's
-capacitances to ground are summed into one. Resistors and every other line
-are kept as they are.
+With ``--series``, a resistor drawn as a chain of segments becomes one
+resistor: the inner nodes of a chain go, the chain's length is the sum of its
+segments', and every capacitance at an inner node moves to the chain's two
+ends in proportion to where the node sits. The contact heads at the joins are
+left out, as the schematic's single resistor has none. With ``--lump``, coupling capacitances below 0.1 fF go to ground on both
+of their nets, except where a net named by ``--keep`` takes part, and each
+net's capacitances to ground are summed into one. Every other line is kept as
+it is.
 """
 
 import argparse
@@ -15,6 +19,8 @@ import sys
 from collections import OrderedDict
 
 MOS_MODELS = {"sg13_lv_pmos", "sg13_lv_nmos", "sg13_hv_pmos", "sg13_hv_nmos"}
+
+RESISTOR_MODELS = {"rhigh", "rppd", "rsil"}
 SUMMED = ("ad", "as", "pd", "ps")
 
 
@@ -119,7 +125,7 @@ def parse_capacitor(line):
 
 def lump(text, keep=(), ground="vss", threshold=0.1e-15):
     """The netlist with small couplings moved to ground and each net's ground capacitance in one line."""
-    out, to_ground, first = [], OrderedDict(), None
+    out, to_ground, couplings, first = [], OrderedDict(), OrderedDict(), None
     for line in logical_lines(text):
         if line[:1] not in "Cc":
             out.append(line)
@@ -134,21 +140,145 @@ def lump(text, keep=(), ground="vss", threshold=0.1e-15):
         if ground in (a, b):
             net = b if a == ground else a
             to_ground[net] = to_ground.get(net, 0.0) + farads
-        elif farads < threshold and a not in keep and b not in keep:
-            for net in (a, b):
-                to_ground[net] = to_ground.get(net, 0.0) + farads
         else:
-            out.append(line)
+            pair = tuple(sorted((a, b)))
+            if pair not in couplings:
+                couplings[pair] = [line, 0.0, 0]
+            couplings[pair][1] += farads
+            couplings[pair][2] += 1
     if first is None:
         return "\n".join(out) + "\n"
+
+    # parallel couplings between one pair of nets count as one
+    kept = []
+    for (a, b), (line, farads, count) in couplings.items():
+        if farads < threshold and a not in keep and b not in keep:
+            for net in (a, b):
+                to_ground[net] = to_ground.get(net, 0.0) + farads
+        elif count == 1:
+            kept.append(line)
+        else:
+            kept.append(f"Cc{len(kept)} {a} {b} {farads:.6g}")
     summed = [f"Cg{index} {net} {ground} {farads:.6g}" for index, (net, farads) in enumerate(to_ground.items())]
-    return "\n".join(out[:first] + summed + out[first:]) + "\n"
+    return "\n".join(out[:first] + summed + kept + out[first:]) + "\n"
+
+
+def parse_resistor(line):
+    words = line.split()
+    if len(words) < 5 or words[4] not in RESISTOR_MODELS:
+        return None
+    params = OrderedDict()
+    for word in words[5:]:
+        if "=" not in word:
+            raise ValueError(f"not a parameter: {word!r} in {line!r}")
+        key, text = word.split("=", 1)
+        params[key.lower()] = text
+    if value(params.get("b", "0")) != 0 or "l" not in params or "w" not in params:
+        raise ValueError(f"not a straight segment with l and w: {line!r}")
+    return {"name": words[0], "ends": words[1:3], "bulk": words[3], "model": words[4], "params": params}
+
+
+def series(text):
+    """The netlist with each chain of resistor segments as one resistor."""
+    lines = logical_lines(text)
+    ports = set()
+    for line in lines:
+        if line.lower().startswith(".subckt"):
+            ports.update(line.split()[2:])
+    resistors, uses = {}, {}
+    for index, line in enumerate(lines):
+        if line[:1] not in "Xx":
+            continue
+        resistor = parse_resistor(line)
+        if resistor is not None and resistor["ends"][0] == resistor["ends"][1] == resistor["bulk"]:
+            resistors[index] = None
+            continue
+        if resistor is not None:
+            resistors[index] = resistor
+            for end in resistor["ends"]:
+                uses.setdefault(end, []).append(index)
+            uses.setdefault(resistor["bulk"], []).append(None)
+        else:
+            for net in line.split()[1:]:
+                if "=" not in net:
+                    uses.setdefault(net, []).append(None)
+
+    # an inner node joins two segments of one kind and nothing but capacitors
+    def inner(net):
+        users = uses.get(net, [])
+        if net in ports or len(users) != 2 or None in users or users[0] == users[1]:
+            return False
+        a, b = (resistors[k] for k in users)
+        return (a["model"], a["bulk"], value(a["params"]["w"])) == (b["model"], b["bulk"], value(b["params"]["w"]))
+
+    dummies = [index for index, resistor in resistors.items() if resistor is None]
+    for index in dummies:
+        del resistors[index]
+    chains, seen = [], set()
+    for index, resistor in resistors.items():
+        if index in seen or all(inner(end) for end in resistor["ends"]):
+            continue
+        chain, nodes, net, current = [index], [], None, index
+        seen.add(index)
+        net = next((end for end in resistor["ends"] if inner(end)), None)
+        start = resistor["ends"][1] if net == resistor["ends"][0] else resistor["ends"][0]
+        while net is not None:
+            nodes.append(net)
+            current = next(k for k in uses[net] if k != current)
+            chain.append(current)
+            seen.add(current)
+            ends = resistors[current]["ends"]
+            other = ends[1] if ends[0] == net else ends[0]
+            net = other if inner(other) else None
+        chains.append((chain, nodes, start, other if nodes else resistor["ends"][1]))
+
+    replaced, moved = {index: None for index in dummies}, {}
+    for chain, nodes, start, end in chains:
+        if not nodes:
+            continue
+        first = resistors[chain[0]]
+        length = sum(value(resistors[k]["params"]["l"]) for k in chain)
+        params = OrderedDict(first["params"])
+        params["l"] = f"{length * 1e6:.6g}u"
+        words = [first["name"], start, end, first["bulk"], first["model"]] + [f"{k}={v}" for k, v in params.items()]
+        replaced[chain[0]] = " ".join(words)
+        for k in chain[1:]:
+            replaced[k] = None
+        for position, net in enumerate(nodes, start=1):
+            moved[net] = (start, end, position / len(chain))
+
+    out = []
+    for index, line in enumerate(lines):
+        if index in replaced:
+            if replaced[index] is not None:
+                out.append(replaced[index])
+            continue
+        if line[:1] in "Cc" and moved.keys() & set(line.split()[1:3]):
+            name, a, b, farads = line.split()[0], *parse_capacitor(line)
+            pieces = [([a, b], farads)]
+            for side in (0, 1):
+                split = []
+                for nets, part in pieces:
+                    if nets[side] in moved:
+                        low, high, share = moved[nets[side]]
+                        split.append((nets[:side] + [low] + nets[side + 1:], part * (1 - share)))
+                        split.append((nets[:side] + [high] + nets[side + 1:], part * share))
+                    else:
+                        split.append((nets, part))
+                pieces = split
+            for k, (nets, part) in enumerate(pieces):
+                if part > 0 and nets[0] != nets[1]:
+                    out.append(f"{name}s{k} {nets[0]} {nets[1]} {part:.6g}")
+            continue
+        out.append(line)
+    return "\n".join(out) + "\n"
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("netlist")
     parser.add_argument("--output", required=True)
+    parser.add_argument("--series", action="store_true", help="join chains of resistor segments")
     parser.add_argument("--lump", action="store_true", help="move small couplings to ground")
     parser.add_argument("--keep", nargs="*", default=[], help="nets whose couplings all stay")
     args = parser.parse_args(argv)
@@ -158,6 +288,8 @@ def main(argv=None):
         if ".subckt" not in text.lower():
             raise ValueError(f"{args.netlist}: no subcircuit")
         merged = merge(text)
+        if args.series:
+            merged = series(merged)
         if args.lump:
             merged = lump(merged, keep=set(args.keep))
     except (OSError, ValueError) as error:
