@@ -4,8 +4,9 @@ Recorded runs
 These runs are too long for CI or lie outside its three corners. Each is a
 ``make`` target that runs ``signoff sim`` on ``benches/records.toml``, which
 adds its benches and corners to ``signoff/vibsig.toml``. The DAC core is
-simulated as extracted in every run below, and each section names the
-revision that its runs used.
+simulated as extracted in every run below, the other leaves as extracted
+where a section says so, and each section names the revision that its runs
+used.
 
 Crossings
 ---------
@@ -337,3 +338,45 @@ transients took 1950 s of CPU time, about 1.1 CPU-seconds per simulated
 microsecond. The two methods agree to 0.02 %, which is within what the
 window resolves in 256 cycles on the model (about 0.04 % in gain), so this
 run says nothing about a dynamic part of the gain error.
+
+Wake-up at the ends of the range
+--------------------------------
+
+``make wakeup-ends`` runs the ``wakeup`` deck at 5 and 95 % of full scale
+with a 120 us final window, and at the row's 12.5 and 87.5 % with the CI
+bench's 40 us, at ss and ff, on revision 41c90e3 with every leaf extracted.
+The steady-state band spans whole periods of the idle pattern (q clock
+cycles at a density p/q), as many as cover the last half of the final
+window: 24 us at 12.5 and 87.5 %, 60 us at 5 and 95 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - level
+     - ss, 1.08 V, -20 C (us)
+     - ff, 1.32 V, 85 C (us)
+   * - 5 %
+     - not settled
+     - 36.8 (``x2``)
+   * - 12.5 %
+     - 15.96 (``x1``)
+     - 9.30 (``rst``)
+   * - 87.5 %
+     - 10.30 (``rst``)
+     - 9.30 (``rst``)
+   * - 95 %
+     - 10.30 (``rst``)
+     - 9.30 (``rst``)
+
+The bias settles within 0.87 us, and the DAC's current is 1.0 % (ss) and
+1.9 % (ff) short of its final value when ``rst`` is released.
+
+At 5 % the idle pattern does not repeat. The two ones in each 40 cycles sit
+12 and 28 cycles apart, then 13 and 27, then 14 and 26, so the range of
+``x2`` keeps moving over longer than the run. A density slightly off 1/20,
+from the mirror's ratio error at code 16, would explain the drift; that
+cause was not checked. No band of whole
+periods then holds the pattern: at ss the final window itself leaves the
+band, and at ff ``x2`` left a band from the last 60 us at 36.8 us. The
+wake-up at 5 % is therefore not given as a figure. At 95 % the same drift is
+slow enough that the band holds everything after the release.
