@@ -403,6 +403,76 @@ takes 50 ps rms. The model's SNDR against jitter, from the same run:
 74 dB is reached between 0.39 and 0.55 ns rms over the corners, so the
 clock's jitter must stay below about 0.35 ns rms.
 
+Drawn leaves
+------------
+
+Every analog leaf is drawn by a klayout.db script of its own under
+``layout/`` and signed off in a configuration of its own, with zero DRC
+errors, an LVS match and its row on the leaf alone at the three corners,
+simulated as extracted. The figures are from the CI run of revision
+b49730e, in which all six configurations gave SIGNOFF PASS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - leaf
+     - area (um2)
+     - row on the leaf alone
+     - tt
+     - ss
+     - ff
+   * - ``vibsig_dac_core``
+     - 20,567
+     - output resistance, at least 1 GOhm (least over supply and temperature)
+     - 3.26 GOhm
+     - 1.48 GOhm
+     - 4.59 GOhm
+   * - ``vibsig_dac_rest``
+     - 7,147
+     - dump-node servo margin, at least 45 deg
+     - 62.5 deg
+     - 70.0 deg
+     - 54.3 deg
+   * - ``vibsig_int1``
+     - 15,648
+     - first integrator's margin, at least 60 deg
+     - 70.4 deg
+     - 76.8 deg
+     - 63.9 deg
+   * - ``vibsig_int2``
+     - 52,116
+     - second integrator's margin, at least 60 deg
+     - 68.8 deg
+     - 69.9 deg
+     - 69.0 deg
+   * - ``vibsig_comp``
+     - 170
+     - wrong decisions (0) and resolution time (at most 100 ns)
+     - 0, 7.2 ns
+     - 0, 28.3 ns
+     - 0, 4.8 ns
+   * - ``vibsig_bias``
+     - 6,295
+     - start-up on a 100 us ramp (at most 10 us); bias and ``vcm`` after
+       ``pd`` (at most 6 us)
+     - 0, 0.36, 3.03 us
+     - 0, 0.72, 4.62 us
+     - 0, 0.39, 1.79 us
+
+The leaves come to 101,943 um2. In the whole-circuit configuration each
+leaf is simulated from its extracted netlist, capacitance only, with
+parallel units merged, each chain of resistor segments joined into one
+resistor, and couplings under 0.1 fF taken to ground except on ``iin``,
+``x1``, ``x2``, ``vcm``, ``ns``, ``nw``, ``bit`` and ``bitb``. The wires
+between the leaves are estimated loads from a planned floorplan, given in
+the floorplan notes, until the macro is assembled.
+
+.. figure:: layout_leaves.png
+
+   The six drawn leaves side by side, from left to right the DAC core, the
+   DAC periphery, the first and second integrators, the comparator and the
+   bias (``make picture``).
+
 Curves
 ------
 

@@ -403,17 +403,20 @@ Whole-circuit runs 25 % slower with the second integrator's segments
   than all other leaves together. In the first CI run with every leaf
   extracted the ``modulator`` runs took 440 to 500 s of analysis at tt and
   760 to 930 s at ss, and the run took 30.5 minutes. The simulated netlist
-  now joins each chain of segments into sections of at most eight segments,
-each one resistor of its segments' length, with the inner nodes'
-capacitance moved to the section's ends (``vibsig/extracted.py``); the
-leaf's own configuration still simulates every segment. One resistor for a
-whole chain was tried first: it put the spread capacitance of the level
-generator's chains at their ends, and the level loop's margin at ss fell to
-53.6 degrees against the project's 60 (CI run of revision 9d832fc). With
-sections of eight it reads 64.9 degrees at ss, and ``int2_loop`` 69.2 degrees
-at tt against 68.8 on every segment. The joined resistors leave out the
-contact heads at the joins, about 2 % of each chain and the same share for
-every chain, so the loop's ratios are kept.
+  now joins each chain of segments into one resistor of the chain's length,
+with the inner nodes' capacitance moved to the chain's ends
+(``vibsig/extracted.py``); the leaf's own configuration still simulates
+every segment. The joined resistors leave out the contact heads at the
+joins, about 2 % of each chain and the same share for every chain, so the
+loop's ratios are kept. With the chains joined the CI run of revision
+9d832fc took 31.2 minutes, and the level generator's loop read 53.6 degrees
+at ss against the project's 60, because its chains' spread capacitance now
+sits at their ends (65.9 degrees on every segment, in the leaf alone).
+Sections of at most eight segments gave 64.9 degrees there, but in the CI run
+of revision b49730e five whole-circuit transients stopped with "timestep too
+small" (the modulator at tt and 50 % and at ss and 25 %, a wake-up at tt, a
+model comparison at ss), so the whole chains stay and the level loop's row
+is open.
 
 Planted fault whose build broke another's
   The two servo faults rebuild the periphery's layout side by side, and the

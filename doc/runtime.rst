@@ -199,3 +199,39 @@ cuts:
 The ss runs keep twice the time points of the others because the
 comparator regenerates for up to 21 ns there and the marks over that window
 are what lets those runs finish (see the design failures).
+
+With every leaf drawn
+---------------------
+
+Measured in three runs of ``.ci/run`` on fresh clones with an empty HOME,
+8 cores, with every leaf simulated as extracted in the whole-circuit
+benches and the six leaves' own configurations run one after another on one
+core beside ``signoff/vibsig.toml``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - revision
+     - simulated netlists
+     - whole run
+     - ``modulator`` analysis a run, tt / ss / ff (s)
+   * - 41c90e3
+     - every resistor segment of the second integrator (269)
+     - 30 min 30 s, two tt runs stopped
+     - 438 to 499 / 759 to 929 / 443 to 481
+   * - 9d832fc
+     - each resistor chain joined into one resistor
+     - 31 min 10 s
+     - 283 to 328 / 454 to 825 / 291 to 301
+   * - b49730e
+     - chains joined in sections of eight segments
+     - 26 min 10 s, five transients stopped
+     - not all runs finished
+
+Before the leaves were drawn the ``modulator`` runs took 282 to 392 s at tt
+and 454 to 723 s at ss (revision aabcde3). The whole run is over the
+30-minute bar by about a minute with the netlists of revision 9d832fc,
+which the project keeps, and it stands in ``signoff/pending``. In that run
+the whole circuit's spec check took most of it, its planted faults 210 to
+294 s more, pytest 97 to 207 s beside it, and the six leaves' configurations
+about 5 minutes on their one core.

@@ -184,16 +184,3 @@ def test_garbled_capacitor_fails():
         extracted.lump(COUPLED.replace("Cw0 a b 0.05f", "Cw0 a b"))
     with pytest.raises(ValueError):
         extracted.lump(COUPLED.replace("Cw0 a b 0.05f", "Cw0 a b junk"))
-
-
-def test_long_chain_keeps_a_node_every_few_segments():
-    lines = [".subckt cell vss a b"]
-    lines += [f"X{k} n{k} n{k + 1} vss rppd l=1u w=0.5u b=0" for k in range(20)]
-    lines += ["Cw0 n10 vss 2e-15", ".ends cell"]
-    text = "\n".join(lines).replace("n0 ", "a ").replace("n20 ", "b ")
-    joined = extracted.series(text, most=8)
-    resistors = [line.split() for line in joined.splitlines() if "rppd" in line]
-    assert len(resistors) == 3
-    assert sorted(extracted.value(params(["", "", "", "", "", ""] + words[5:])["l"]) for words in resistors) == \
-        pytest.approx([6e-6, 7e-6, 7e-6])
-    assert capacitances(joined)["vss"] == pytest.approx(2e-15)

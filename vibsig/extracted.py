@@ -4,11 +4,10 @@ Magic gives every drawn unit of a common-centroid array as a device of its
 own, and every dummy too. This writes the same subcircuit with the units
 that share all four nets and their size merged into one device of as many
 fingers, and with the dummies whose four terminals sit on one net left out.
-With ``--series``, a resistor drawn as a chain of segments becomes a few
-resistors of at most eight segments each: the other inner nodes of a chain
-go, each section's length is the sum of its segments', and every capacitance
-at an inner node moves to its section's two ends in proportion to where the
-node sits. The contact heads at the joins are
+With ``--series``, a resistor drawn as a chain of segments becomes one
+resistor: the inner nodes of a chain go, the chain's length is the sum of its
+segments', and every capacitance at an inner node moves to the chain's two
+ends in proportion to where the node sits. The contact heads at the joins are
 left out, as the schematic's single resistor has none. With ``--lump``, coupling capacitances below 0.1 fF go to ground on both
 of their nets, except where a net named by ``--keep`` takes part, and each
 net's capacitances to ground are summed into one. Every other line is kept as
@@ -179,8 +178,8 @@ def parse_resistor(line):
     return {"name": words[0], "ends": words[1:3], "bulk": words[3], "model": words[4], "params": params}
 
 
-def series(text, most=8):
-    """The netlist with each chain of resistor segments as resistors of at most `most` segments."""
+def series(text):
+    """The netlist with each chain of resistor segments as one resistor."""
     lines = logical_lines(text)
     ports = set()
     for line in lines:
@@ -235,24 +234,18 @@ def series(text, most=8):
 
     replaced, moved = {index: None for index in dummies}, {}
     for chain, nodes, start, end in chains:
-        # sections of at most `most` segments keep the chain's spread capacitance as a ladder
-        count = -(-len(chain) // most)
-        bounds = [round(k * len(chain) / count) for k in range(count + 1)]
-        joins = [start] + [nodes[b - 1] for b in bounds[1:-1]] + [end]
-        for section in range(count):
-            low, high = bounds[section], bounds[section + 1]
-            if high - low < 2:
-                continue
-            first = resistors[chain[low]]
-            length = sum(value(resistors[k]["params"]["l"]) for k in chain[low:high])
-            params = OrderedDict(first["params"])
-            params["l"] = f"{length * 1e6:.6g}u"
-            words = [first["name"], joins[section], joins[section + 1], first["bulk"], first["model"]]
-            replaced[chain[low]] = " ".join(words + [f"{k}={v}" for k, v in params.items()])
-            for k in chain[low + 1:high]:
-                replaced[k] = None
-            for position, net in enumerate(nodes[low:high - 1], start=1):
-                moved[net] = (joins[section], joins[section + 1], position / (high - low))
+        if not nodes:
+            continue
+        first = resistors[chain[0]]
+        length = sum(value(resistors[k]["params"]["l"]) for k in chain)
+        params = OrderedDict(first["params"])
+        params["l"] = f"{length * 1e6:.6g}u"
+        words = [first["name"], start, end, first["bulk"], first["model"]] + [f"{k}={v}" for k, v in params.items()]
+        replaced[chain[0]] = " ".join(words)
+        for k in chain[1:]:
+            replaced[k] = None
+        for position, net in enumerate(nodes, start=1):
+            moved[net] = (start, end, position / len(chain))
 
     out = []
     for index, line in enumerate(lines):
