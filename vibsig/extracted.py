@@ -44,16 +44,21 @@ def value(text):
     return float(lowered)
 
 
-def parse_mos(line):
-    words = line.split()
-    if len(words) < 6 or words[5] not in MOS_MODELS:
-        return None
+def parse_params(words, line):
     params = OrderedDict()
-    for word in words[6:]:
+    for word in words:
         if "=" not in word:
             raise ValueError(f"not a parameter: {word!r} in {line!r}")
         key, text = word.split("=", 1)
         params[key.lower()] = text
+    return params
+
+
+def parse_mos(line):
+    words = line.split()
+    if len(words) < 6 or words[5] not in MOS_MODELS:
+        return None
+    params = parse_params(words[6:], line)
     for key in ("w", "l"):
         if key not in params:
             raise ValueError(f"no {key} in {line!r}")
@@ -167,12 +172,7 @@ def parse_resistor(line):
     words = line.split()
     if len(words) < 5 or words[4] not in RESISTOR_MODELS:
         return None
-    params = OrderedDict()
-    for word in words[5:]:
-        if "=" not in word:
-            raise ValueError(f"not a parameter: {word!r} in {line!r}")
-        key, text = word.split("=", 1)
-        params[key.lower()] = text
+    params = parse_params(words[5:], line)
     if value(params.get("b", "0")) != 0 or "l" not in params or "w" not in params:
         raise ValueError(f"not a straight segment with l and w: {line!r}")
     return {"name": words[0], "ends": words[1:3], "bulk": words[3], "model": words[4], "params": params}
@@ -218,7 +218,7 @@ def series(text):
     for index, resistor in resistors.items():
         if index in seen or all(inner(end) for end in resistor["ends"]):
             continue
-        chain, nodes, net, current = [index], [], None, index
+        chain, nodes, current = [index], [], index
         seen.add(index)
         net = next((end for end in resistor["ends"] if inner(end)), None)
         start = resistor["ends"][1] if net == resistor["ends"][0] else resistor["ends"][0]
