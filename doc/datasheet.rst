@@ -121,22 +121,47 @@ period, restarts the whole sequence.
    :header-rows: 1
 
    * - event after ``pd`` falls
-     - time over the corners
+     - over the corners
    * - bias within 1 %
      - 0.39 to 0.58 us
    * - ``vcm`` within 1 %
      - 1.7 to 4.5 us
    * - integrators released, first comparator edge
      - 9.3 to 10.3 us
-   * - ``x1`` and ``x2`` inside their steady-state ranges (the wake-up row, at 12.5 and 87.5 %)
+   * - ``x1`` and ``x2`` inside their steady-state bands for the last time
+       (the wake-up row, at 12.5 and 87.5 %); each band is the output's range
+       over the last 20 us of the run, 90 to 110 us after ``pd`` falls,
+       widened by a quarter of its span on each side
      - 9.3 to 16.1 us
    * - ``ready``
      - 13.3 to 14.3 us
+   * - DAC current at the release of ``rst``, short of its final value
+     - 2.2 % (tt), 1.0 % (ss), 1.9 % (ff)
 
 The times come from the ``wakeup`` and ``bias_startup`` runs of the release
 run named under Results. ``ready`` follows the release by four clock cycles by
 construction. At 12.5 % of full scale the loop's first lock to its pattern takes up to 6 us after the
 release.
+
+The specification gives the steady-state range no tolerance. The idle
+pattern's range still wanders slowly at the corners, beyond what 20 us of it
+show, so the band is widened by a quarter of its span on each side. The
+``wakeup`` bench now takes the range over the whole periods of the idle
+pattern that cover the last 20 us (three periods of 8 us, 86 to 110 us after
+``pd`` falls, at 12.5 and 87.5 %), with the same widening. On that band the
+``wakeup`` run at tt on revision c5f7ea5, every leaf extracted, gives 9.30 us
+at both levels, and ``make wakeup-ends`` on revision 41c90e3, every leaf
+extracted, 9.30 to 15.96 us at ss and ff. With no widening the wake-up at tt
+exceeds 20 us: with the bench's measurement re-run on the tt run's waveforms
+and the widening set to zero, the outputs leave their bands for the last
+time 32.0 us after ``pd`` falls at 12.5 %, and at 87.5 % they leave them
+within the final window itself.
+
+The DAC's current at the release of ``rst`` is taken against its mean over
+90 to 110 us after ``pd`` falls, at tt from the same tt run and at ss and ff
+from ``make wakeup-ends``. The full scale is still settling when ``ready``
+rises four cycles later, so the first samples after ``ready`` carry a gain
+error, which falls as the current settles.
 
 ``pd`` must be high while ``vdd`` ramps up and be released once ``vdd`` is
 in range. The macro has no power-on reset: with ``pd`` held low through the
@@ -179,7 +204,8 @@ The figures below are the worst over the three corners (tt 1.20 V 27 C,
 ss 1.08 V -20 C, ff 1.32 V 85 C) and over 10 fixed-seed mismatch samples
 where the row asks for them, from ``signoff run --release`` on
 ``signoff/vibsig.toml`` and ``signoff/vibsig_dac_core.toml`` at revision
-32a4fc4, whose output is kept in the release record. The column "from" says
+32a4fc4, whose output is kept in the release record, but for the row of the
+mirror ratio error before trim, which names its runs. The column "from" says
 what was simulated. "Extracted" means the drawn DAC core as extracted, with every
 other block as its hand-written schematic; "schematic" means schematics
 only; "model" means the model of errors and noise with its parameters from
@@ -245,7 +271,9 @@ whose circuit is the same; a blank cell was not run on the schematic.
      - at most 200 nA
      - 183.5 nA
      - 183.7 nA
-     - ff, 1.32 V, 85 C, 2 uA
+     - ff, 1.32 V, 85 C, 2 uA; the static current of a macro started in
+       power-down, 10 to 30 us after the start; after operation it is
+       reached only some time after ``pd`` rises
      - extracted
      - met
    * - DAC output resistance, 0.30 to 0.60 V out
@@ -283,12 +311,14 @@ whose circuit is the same; a blank cell was not run on the schematic.
      - tt, sample 10
      - extracted
      - met
-   * - mirror ratio error before trim, mean and 3 sigma
+   * - mirror ratio error before trim, code 16 against the nominal 2 uA,
+       mean and 3 sigma
      - reported
-     - -0.56 % (samples -0.59 to +0.42 %)
-     - -0.40 to +0.36 %
-     - tt
-     - extracted
+     - mean -0.12 %, 3 sigma 0.35 % (tt -0.07 and 0.35 %, ss -0.06 and
+       0.36 %); mean ± 3 sigma over the corners -0.47 to +0.29 %
+     - mean ± 3 sigma over the corners -0.40 to +0.36 %
+     - ff
+     - extracted, both DAC leaves (``dac_trim`` runs of revision c5f7ea5)
      - reported
    * - least and greatest trim step (own rows)
      - 0.2 to 0.3 %
@@ -376,6 +406,15 @@ whose circuit is the same; a blank cell was not run on the schematic.
      - met
 
 The drawn DAC core covers 20,567 um2 (``vibsig_dac_core.area_um2``).
+
+The mirror ratio error before trim is the DAC's output current at code 16
+over the nominal 2 uA reference, less one, with the output held at ``vcm``
+and the bit high. Its row gives the mean and three times the standard
+deviation of 10 fixed-seed mismatch samples at each corner (ff, whose mean
+lies furthest from zero, first), and the least mean - 3 sigma and greatest
+mean + 3 sigma of the three corners, from
+``signoff sim signoff/vibsig.toml dac_trim --samples 10`` at each corner on
+revision c5f7ea5, with the DAC core and periphery extracted.
 
 The clock's jitter belongs to the clock that drives ``clk``, and the SNDR row
 takes 50 ps rms. The model's SNDR against jitter, from the same run:
