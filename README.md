@@ -51,9 +51,7 @@ When `pd` falls the bias starts at once. The logic's reset ends some 0.3 us late
 
 These are the `wakeup` and `bias_startup` runs of the release run named under Results, at the three corners, with the input at 12.5 and 87.5 % of full scale for the wake-up; `ready` follows `rst` by four clock cycles by construction. At 12.5 % the loop's first lock to its pattern takes up to 6 us after the release, and that time moves by several microseconds with where the integrators start (see the design failures).
 
-The specification gives the steady-state range no tolerance. The idle pattern's range still wanders slowly at the corners, beyond what 20 us of it show, so the band is widened by a quarter of its span on each side. The `wakeup` bench now takes the range over the whole periods of the idle pattern that cover the last 20 us (three periods of 8 us, 86 to 110 us after `pd` falls, at 12.5 and 87.5 %), with the same widening. On that band the `wakeup` run at tt on revision c5f7ea5, every leaf extracted, gives 9.30 us at both levels, and `make wakeup-ends` on revision 41c90e3, every leaf extracted, 9.30 to 15.96 us at ss and ff. With no widening the wake-up at tt exceeds 20 us: with the bench's measurement re-run on the tt run's waveforms and the widening set to zero, the outputs leave their bands for the last time 32.0 us after `pd` falls at 12.5 %, and at 87.5 % they leave them within the final window itself.
-
-The DAC's current at the release of `rst` is taken against its mean over 90 to 110 us after `pd` falls, at tt from the same tt run and at ss and ff from `make wakeup-ends`. The full scale is still settling when `ready` rises four cycles later, so the first samples after `ready` carry a gain error, which falls as the current settles.
+The band is widened because the idle pattern's range still wanders slowly at the corners, beyond what 20 us of it show, and the specification gives the range no tolerance. With no widening the wake-up at tt exceeds 20 us. The `wakeup` bench now takes the band over whole periods of the idle pattern, and the datasheet's wake-up section gives that band, its figures and their runs. The DAC line comes from a `wakeup` run at tt on revision c5f7ea5 and from `make wakeup-ends` on revision 41c90e3, both with every leaf extracted, against the DAC's mean current 90 to 110 us after `pd` falls. The full scale is still settling when `ready` rises, so the first samples after `ready` carry a gain error, which falls as the current settles.
 
 `pd` must be high while `vdd` ramps up, and released once `vdd` is in range; the wake-up then runs as from power-down (9.5 us to the release of `rst` and the loop's settling, 13.5 us to `ready`, on a 100 us and a 1 ms ramp at ss and -20 C). There is no power-on reset. With `pd` held low through the ramp the logic leaves reset as soon as its flops work, `ready` rises at about 0.68 V with the bias still off, and the loop comes out of overload 24.5 us after the supply is in range: on that path `ready` says nothing. Those runs are `make powerup`, extracted core, recorded in [doc/records.rst](doc/records.rst).
 
