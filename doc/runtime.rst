@@ -235,6 +235,10 @@ core beside ``signoff/vibsig.toml``.
      - each resistor chain joined into one resistor
      - 43 min 9 s
      - 438 to 589 / 792 to 1165 / 464 to 512
+   * - 780b1cf
+     - each resistor chain joined into one resistor
+     - 46 min 27 s
+     - 510 to 629 / 905 to 1248 / 535 to 579
 
 Before the leaves were drawn the ``modulator`` runs took 282 to 392 s at tt
 and 454 to 723 s at ss (revision aabcde3). With the netlists of revision 9d832fc,
@@ -242,8 +246,10 @@ which the project keeps, the whole run took 31 min 10 s once and 28 min 1 s
 on revision 780d2c5, so it sits at the 30-minute bar with little margin. In that run
 the whole circuit's spec check took most of it, its planted faults 210 to
 294 s more, pytest 97 to 207 s beside it, and the six leaves' configurations
-about 5 minutes on their one core. In the run of revision 3253db2, on the
-same netlists, the ``modulator`` runs took the same least and greatest
-numbers of time points at each corner as in that of 9d832fc and 1.4 to 1.8
-times its analysis times, so the machine ran slower, and the whole run took
-43 min 9 s, over the bar.
+about 5 minutes on their one core. In the runs of revisions 3253db2 and
+780b1cf, on the same netlists, the ``modulator`` runs took the same least and
+greatest numbers of time points at each corner as in that of 9d832fc and 1.4
+to 2.0 times its analysis times, so the machine ran slower, and the whole run
+took 43 min 9 s and 46 min 27 s, over the bar. A run of revision 4b4505c
+between them stopped at the bench's 20-minute time-out in the ss run at 75 %,
+so the ``modulator`` bench now has 40 minutes.

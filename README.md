@@ -87,7 +87,7 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), holds the full results ta
 | control logic: setup and hold slack, slow and fast corners, 5 % derate; routing violations | at least 0 ns; 0 | 299.09 ns, 0.075 ns; 0 | | slow; fast | routed | met |
 | DAC core: DRC errors, LVS | 0, match | 0, match | | | layout | met |
 
-The table above is the release run of revision 32a4fc4, with the DAC core as the only drawn leaf, but for the row of the mirror ratio error before trim, which names its runs; a column with every leaf extracted is not filled in yet. Every analog leaf is now drawn and signed off in a configuration of its own (`signoff/vibsig_dac_core.toml`, `vibsig_dac_rest`, `vibsig_int1`, `vibsig_int2`, `vibsig_comp`, `vibsig_bias`), each with SIGNOFF PASS in the CI run of revision b49730e: zero DRC errors, an LVS match and its row at the three corners on the extracted leaf. Their figures and areas (101,943 um2 in all) are in the datasheet's section on the drawn leaves, and the six layouts are pictured in [doc/layout_leaves.png](doc/layout_leaves.png). In `signoff/vibsig.toml` every leaf is simulated from its extracted netlist, with the wires between the leaves as loads from the planned floorplan in [doc/floorplan.rst](doc/floorplan.rst). With every leaf extracted the CI run of revision 9d832fc gave SIGNOFF OPEN for `vibsig`: the steering charge (0.43 fC at ff) and the second DAC's level loop margin (53.6 degrees at ss on the joined resistor chains) are open in `signoff/pending`. The CI run of revision 780d2c5 took 28 min 1 s, one of 9d832fc 31.2 minutes, and one of 3253db2, on the same netlists with the machine running slower, 43 min 9 s (run times). The drawn DAC core covers 20,567 um2; its layout is pictured in [doc/layout_core.png](doc/layout_core.png). The model's SNDR, its agreement with the transistor loop and its sensitivity to clock jitter are in [doc/model.rst](doc/model.rst), the control logic in [doc/logic.rst](doc/logic.rst), the recorded runs (sine, crossings, power-up, mismatch, trim on the whole modulator, overload) in [doc/records.rst](doc/records.rst), run times in [doc/runtime.rst](doc/runtime.rst), the DAC's design in [doc/dac.rst](doc/dac.rst) and the design failures in [doc/failures.rst](doc/failures.rst). The output of `signoff run --release` on each configuration is kept in [doc/release.rst](doc/release.rst).
+The table above is the release run of revision 32a4fc4, with the DAC core as the only drawn leaf, but for the row of the mirror ratio error before trim, which names its runs; a column with every leaf extracted is not filled in yet. Every analog leaf is now drawn and signed off in a configuration of its own (`signoff/vibsig_dac_core.toml`, `vibsig_dac_rest`, `vibsig_int1`, `vibsig_int2`, `vibsig_comp`, `vibsig_bias`), each with SIGNOFF PASS in the CI run of revision b49730e: zero DRC errors, an LVS match and its row at the three corners on the extracted leaf. Their figures and areas (101,943 um2 in all) are in the datasheet's section on the drawn leaves, and the six layouts are pictured in [doc/layout_leaves.png](doc/layout_leaves.png). In `signoff/vibsig.toml` every leaf is simulated from its extracted netlist, with the wires between the leaves as loads from the planned floorplan in [doc/floorplan.rst](doc/floorplan.rst). With every leaf extracted the CI run of revision 9d832fc gave SIGNOFF OPEN for `vibsig`: the steering charge (0.43 fC at ff) and the second DAC's level loop margin (53.6 degrees at ss on the joined resistor chains) are open in `signoff/pending`. The CI run of revision 780d2c5 took 28 min 1 s, one of 9d832fc 31.2 minutes, and those of 3253db2 and 780b1cf, on the same netlists with the machine running slower, 43 min 9 s and 46 min 27 s (run times). The drawn DAC core covers 20,567 um2; its layout is pictured in [doc/layout_core.png](doc/layout_core.png). The model's SNDR, its agreement with the transistor loop and its sensitivity to clock jitter are in [doc/model.rst](doc/model.rst), the control logic in [doc/logic.rst](doc/logic.rst), the recorded runs (sine, crossings, power-up, mismatch, trim on the whole modulator, overload) in [doc/records.rst](doc/records.rst), run times in [doc/runtime.rst](doc/runtime.rst), the DAC's design in [doc/dac.rst](doc/dac.rst) and the design failures in [doc/failures.rst](doc/failures.rst). The output of `signoff run --release` on each configuration is kept in [doc/release.rst](doc/release.rst).
 
 ## Using it
 
